@@ -1,0 +1,19 @@
+* drive.sp: the input network of every full-channel bench (specification section 2,
+* "The bench around the channel"): a balanced sine source drives each input pin
+* through 0.5 uF, the external coupling capacitor (15.9 Hz with the on-chip 20 kohm).
+* Bench part only: ideal elements are allowed here.
+*   INP, INN  the channel's input pins
+*   upk       peak of u = (V(INP) - V(INN)) / 2 at the source, V
+*   f         tone frequency, Hz
+*   td        start of the tone, s
+* The source starts at the phase -atan(fc/f), fc = 1/(2 pi 20k 0.5u): the steady-state
+* pin voltage then starts at its DC value, so the 10 ms input time constant is not
+* excited by the start of the tone and no long settling is needed.
+.subckt drive INP INN upk=0.1 f=1k td=0
+.param fcin = {1/(2*3.14159265358979*20e3*0.5e-6)}
+.param ph = {-atan(fcin/f)*180/3.14159265358979}
+Vsp sp 0 SIN(0 {upk} {f} {td} 0 {ph})
+Vsn sn 0 SIN(0 {-upk} {f} {td} 0 {ph})
+Cinp sp INP 0.5u
+Cinn sn INN 0.5u
+.ends drive

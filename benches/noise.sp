@@ -1,0 +1,83 @@
+noise: SNR referred to 1 Vrms output, from .noise over 20 Hz to 20 kHz (row snr)
+* Specification section 2: .noise of V(OUTP)-V(OUTN), linear mode, low rail, no input,
+* integrated 20 Hz to 20 kHz unweighted; SNR = 20 log10(1 V / noise). Sparse solver
+* (KLU breaks .noise). Linear mode is held by the select lines at 0 V; the rail
+* request does not move, so VSUP is the low rail itself.
+* R7: the kit gives a fully-on nfet_g5v0d10v5 negative or NaN channel noise. In linear
+* mode three transmission gates are on: mux3_p's and mux3_n's linear gates and mux2's
+* VREF_LIN gate, each an NMOS and a PMOS, with the PMOS's well switch. This bench names
+* them, writes their gds at the operating point, and the transfer from a 1 A current
+* injected from drain to source of each gate to V(OUTP)-V(OUTN) (an .ac run here, one
+* gate at a time); benches/noise.py replaces their channel noise by
+* 4kT gds |Z|^2 integrated over the band, prints the raw and corrected totals, and
+* stops on a negative or NaN term of any other device.
+.include $ROOT/cells/processor.spice
+.include $ROOT/cells/poweramp.spice
+.include $ROOT/cells/channel.spice
+.include $ROOT/benches/lib/nodeset_ch.sp
+.options sparse
+Vdd vdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Vcm vcm 0 {vcm}
+Vsup vsup 0 {vlow}
+* the input: balanced, through the 0.5 uF coupling capacitors
+Vin sp 0 DC 0 AC 1
+Esn sn 0 sp 0 -1
+Cinp sp inp 0.5u
+Cinn sn inn 0.5u
+Xch inp inn vcm outp outn cmp_p cmp_n selp_exp selp_clamp seln_exp seln_clamp cm_sel
++ vdd vsup dvdd 0 channel
+* linear mode
+Vsel1 selp_exp 0 0
+Vsel2 selp_clamp 0 0
+Vsel3 seln_exp 0 0
+Vsel4 seln_clamp 0 0
+Vsel5 cm_sel 0 0
+Rload outp outn 8
+* drain-to-source injections across the three on gates (AC 0 until used)
+Ijp xch.xproc.v2n xch.xproc.xmuxp.outs DC 0 AC 0
+Ijn xch.xproc.v2p xch.xproc.xmuxn.outs DC 0 AC 0
+Ijr xch.xproc.vref_lin xch.ref DC 0 AC 0
+.control
+set num_threads=1
+set sqrnoise
+op
+* the on devices of each gate and their gds at the operating point
+let g1 = @m.xch.xproc.xmuxp.xswl.xmns.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let g2 = @m.xch.xproc.xmuxp.xswl.xmps.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let g3 = @m.xch.xproc.xmuxn.xswl.xmns.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let g4 = @m.xch.xproc.xmuxn.xswl.xmps.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let g5 = @m.xch.xproc.xmux2.xswa.xmns.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let g6 = @m.xch.xproc.xmux2.xswa.xmps.msky130_fd_pr__pfet_g5v0d10v5[gds]
+echo "m.xch.xproc.xmuxp.xswl.xmns.msky130_fd_pr__nfet_g5v0d10v5 $&g1 zp.dat" > switches.txt
+echo "m.xch.xproc.xmuxp.xswl.xmps.msky130_fd_pr__pfet_g5v0d10v5 $&g2 zp.dat" >> switches.txt
+echo "m.xch.xproc.xmuxn.xswl.xmns.msky130_fd_pr__nfet_g5v0d10v5 $&g3 zn.dat" >> switches.txt
+echo "m.xch.xproc.xmuxn.xswl.xmps.msky130_fd_pr__pfet_g5v0d10v5 $&g4 zn.dat" >> switches.txt
+echo "m.xch.xproc.xmux2.xswa.xmns.msky130_fd_pr__nfet_g5v0d10v5 $&g5 zr.dat" >> switches.txt
+echo "m.xch.xproc.xmux2.xswa.xmps.msky130_fd_pr__pfet_g5v0d10v5 $&g6 zr.dat" >> switches.txt
+* transfer of a 1 A drain-to-source current in each gate to V(OUTP)-V(OUTN)
+alter vin ac=0
+alter ijp ac=1
+ac dec 20 20 20k
+let z = mag(v(outp) - v(outn))
+wrdata zp.dat z
+alter ijp ac=0
+alter ijn ac=1
+ac dec 20 20 20k
+let z = mag(v(outp) - v(outn))
+wrdata zn.dat z
+alter ijn ac=0
+alter ijr ac=1
+ac dec 20 20 20k
+let z = mag(v(outp) - v(outn))
+wrdata zr.dat z
+alter ijr ac=0
+alter vin ac=1
+* the gain, for the input-referred figure
+ac dec 20 20 20k
+let gmid = mag(v(outp) - v(outn))
+wrdata gain.dat gmid
+noise v(outp,outn) vin dec 20 20 20k 1
+print all > noise2.txt
+.endc
+.end

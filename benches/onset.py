@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Post script of the onset benches (design review R5).
+
+Reads burst.dat from the run folder ($SIGNOFF_DIR, else the working directory) and
+prints:
+  headroom_v   least distance of OUTP or OUTN from GND or VSUP from the first
+               expansion to the end of the burst (negative: clipped into a rail)
+  recovery_us  from the first expansion to the last sample at which V(OUTP)-V(OUTN)
+               is more than 0.1 V from its ideal 4u (u read at the pins)
+A missing file or column, or a burst that never expands, is an error (exit 1).
+"""
+import os
+import sys
+
+import numpy as np
+
+
+def die(msg):
+    print(f"onset.py: error: {msg}")
+    sys.exit(1)
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "burst.dat")
+    if not os.path.exists(path):
+        die(f"{path} not found")
+    with open(path) as fh:
+        head = [h.lower() for h in fh.readline().split()]
+    d = np.loadtxt(path, skiprows=1)
+    c = {h: d[:, i] for i, h in enumerate(head)}
+    for need in ("time", "outp", "outn", "inp", "inn", "vsup", "selp_exp", "seln_exp"):
+        if need not in c:
+            die(f"column {need} missing")
+    t = c["time"]
+    exp = (c["selp_exp"] > 0.5 * max(c["selp_exp"].max(), 1e-9)) | \
+          (c["seln_exp"] > 0.5 * max(c["seln_exp"].max(), 1e-9))
+    if c["selp_exp"].max() < 0.5 or not exp.any():
+        die("the burst never expanded")
+    i0 = np.flatnonzero(exp)[0]
+    last_exp = np.flatnonzero(exp)[-1]
+    w = slice(i0, last_exp + 1)
+    op, on, vs = c["outp"][w], c["outn"][w], c["vsup"][w]
+    head = np.min(np.minimum.reduce([op, on, vs - op, vs - on]))
+    u = (c["inp"] - c["inn"]) / 2.0
+    err = np.abs(c["outp"] - c["outn"] - 4.0 * u)[w]
+    bad = np.flatnonzero(err > 0.1)
+    rec = (t[w][bad[-1]] - t[i0]) * 1e6 if bad.size else 0.0
+    print(f"headroom_v = {head:.5g}")
+    print(f"recovery_us = {rec:.5g}")
+    print(f"max_error_v = {err.max():.5g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,50 @@
+thd300: THD at 1 kHz, 300 mW into 8 ohm, high rail (stretch row thd_300mw)
+* Specification section 2: 2.191 V peak differential output (u = 0.5477 V peak), high rail.
+* The channel, the controller in d_cosim (attack 0, decay 20 ms), the shared rail
+* source and the 8 ohm load (benches/lib/testbed.sp); 1 kHz through 0.5 uF from a
+* balanced source; post script benches/thd.py (THD from harmonics 2 to 10 over the
+* last four whole cycles, output levels of each mode, efficiency).
+.include $ROOT/cells/processor.spice
+.include $ROOT/cells/poweramp.spice
+.include $ROOT/cells/channel.spice
+.include $ROOT/benches/lib/rail.sp
+.include $ROOT/benches/lib/controller.sp
+.include $ROOT/benches/lib/drive.sp
+.include $ROOT/benches/lib/testbed.sp
+.include $ROOT/benches/lib/nodeset_tb.sp
+Vdd vdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Vcm vcm 0 {vcm}
+Vrst rst_n 0 {dvdd}
+* u = 0.5477 V peak: 2.191 V peak differential, 300 mW into 8 ohm
+Xdrv inp inn drive upk=0.54772 f=1k
+Xtb inp inn outp outn vdd vrail vsup dvdd vcm rst_n req_hi selp_exp seln_exp testbed
++ attack=0 decay=2
+* ammeter at the VSUP pin
+Vsupm vrail vsup 0
+.control
+set num_threads=1
+save v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
+* 1 ms of settling, then four whole cycles on a 0.5 us grid
+tran 0.5u 5m 0.9m 0.5u
+linearize v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
+let outp = v(outp)
+let outn = v(outn)
+let inp = v(inp)
+let inn = v(inn)
+let vsup = v(vsup)
+let selp_exp = v(selp_exp)
+let seln_exp = v(seln_exp)
+let vddv = v(vdd)
+let dvddv = v(dvdd)
+let ivdd = -i(vdd)
+let idvdd = -i(vdvdd)
+let ivsup = i(vsupm)
+set wr_singlescale
+set wr_vecnames
+wrdata tone.dat outp outn inp inn vsup selp_exp seln_exp vddv dvddv ivdd idvdd ivsup
+* the high rail must be held in the window: REQ_HI never fell
+let reqmin = minimum(v(req_hi))
+echo "req_hi_min_v = $&reqmin"
+.endc
+.end

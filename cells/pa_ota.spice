@@ -1,0 +1,152 @@
+* pa_ota: the power amplifier's three-stage class-AB op-amp (block of poweramp).
+* Stage 1 (VDD): PMOS-input folded cascode, tail 60 uA, single-ended output V1.
+* Stage 2 (VSUP): two skewed NMOS pairs (V1 against VR2, 40 uA tails), non-inverting: V1 up
+*   raises the current sourced into B (MN's gate) and lowers the current sunk from A (MP's
+*   gate). Its active loads are diode-like: MNB1 on B, and on A the loop MPB1 -> X -> MXO -> Z
+*   -> MZO; they mirror the quiescent current into MN and MP, and each is limited to 2 x its
+*   idle current so that A can fall to 0.1 V and B rise to VSUP - 0.1 V at full drive.
+*   Quiescent output current 2.2 mA at tt, low rail (pa_dc).
+* Stage 3 (VSUP): unit-array MP (from VSUP) and MN (to GND).
+* Compensation: nested Miller, outer CM1 (MIM, 8 pF) from OUT to V1 through RZ (5 kohm) with
+*   CZ (4.5 pF) across it; the inner Miller capacitors are the gate-drain capacitances of MP
+*   and MN.
+* IB1, IB2: the bias cell sinks 10 uA from each; closed here by PMOS diodes from VDD.
+.subckt pa_ota INM INP OUT IB1 IB2 VDD VSUP GND
+
+*** bias (VDD) ***
+* IB1 diode: 10 uA, unit pfet W=10 L=1 at 1 uA/um (sets the tail mirror)
+XMB1 IB1 IB1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ closes IB1, 10 uA
+* IB2 diode: 10 uA, the reference of every other bias branch
+XMB2 IB2 IB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ closes IB2, 10 uA
+* mirrors of IB2 (1:1): into the NMOS reference diode, the VCN branch, VR2, VBN and VNT
+XMB2A VN1 IB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ 10 uA into VN1 diode
+XMB2B VCN IB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ 10 uA into VCN branch
+XMB2C VR2 IB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ 10 uA into VR2 replica
+XMB2D VBN IB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ 10 uA into VBN replica
+XMB2E VNT IB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ 10 uA into the stage-2 tail reference
+XMNT VNT VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ stage-2 tail reference diode, 10 uA at 0.25 uA/um
+* NMOS reference diode: unit W=10 L=2 m=2 at 0.5 uA/um; the folding sinks and the VCP sink are m x this unit
+XMNR VN1 VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 m=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ 10 uA reference diode
+* VCN = Vgs + 10 uA x 45 kohm: the folding nodes sit about 0.35 V above GND, so the L = 2
+* folding sinks stay saturated at ss, -40 C
+XMNC1 NC1 NC1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ replica of the NMOS cascodes at 10 uA
+XRCN1 VCN NCA GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 1/9
+XRCN2 NCA NCB GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 2/9
+XRCN3 NCB NCC GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 3/9
+XRCN4 NCC NCD GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 4/9
+XRCN5 NCD NCE GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 5/9
+XRCN6 NCE NCF GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 6/9
+XRCN7 NCF NCG GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 7/9
+XRCN8 NCG NCH GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 8/9
+XRCN9 NCH NC1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 9/9
+* VCP = VDD - Vsg - 10 uA x 110 kohm for the PMOS cascodes: the loads keep about 1.1 V and the
+* cascodes' Vsd stays near 0.6 V at ss -40 C, where the kit's impact-ionisation current (isub, strong at
+* -40 C) no longer loads V1
+XMPC0 NP1 NP1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ replica of the PMOS loads at 10 uA (loads run 0.75 uA/um)
+XRCP1 NP1 NPX1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 1/22
+XRCP2 NPX1 NPX2 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 2/22
+XRCP3 NPX2 NPX3 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 3/22
+XRCP4 NPX3 NPX4 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 4/22
+XRCP5 NPX4 NPX5 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 5/22
+XRCP6 NPX5 NPX6 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 6/22
+XRCP7 NPX6 NPX7 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 7/22
+XRCP8 NPX7 NPX8 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 8/22
+XRCP9 NPX8 NPX9 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 9/22
+XRCP10 NPX9 NPX10 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 10/22
+XRCP11 NPX10 NPX11 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 11/22
+XRCP12 NPX11 NPX12 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 12/22
+XRCP13 NPX12 NPX13 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 13/22
+XRCP14 NPX13 NPX14 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 14/22
+XRCP15 NPX14 NPX15 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 15/22
+XRCP16 NPX15 NPX16 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 16/22
+XRCP17 NPX16 NPX17 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 17/22
+XRCP18 NPX17 NPX18 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 18/22
+XRCP19 NPX18 NPX19 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 19/22
+XRCP20 NPX19 NPX20 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 20/22
+XRCP21 NPX20 NPX21 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 21/22
+XRCP22 NPX21 VCP GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 22/22
+XMNS1 VCP VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 m=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ 10 uA sink of the VCP branch
+
+*** stage 1 (VDD): PMOS-input folded cascode ***
+* tail: 6 x the IB1 diode = 60 uA; L = 1 for output resistance
+XMT TL IB1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 m=6 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ tail 60 uA
+* input pair: 200 um / 1 um each at 30 uA (0.15 uA/um, weak inversion): Vsg about 1.22 V at ss -40 C,
+* so VDD 3.0 - 1.41 - Vsg leaves 0.37 V for the tail at ss -40 C (R4, pa_dc headroom_v); separate
+* wells, body = source
+XM1A FA INM TL TL sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 m=10 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ input, INM side, gm about 0.55 mS at ss
+XM1B FB INP TL TL sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 m=10 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ input, INP side
+* folding sinks: 4.5 x reference = 45 uA (30 uA of the pair + 15 uA of the cascode branch)
+XMFA FA VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 m=9 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ folding sink A, 45 uA
+XMFB FB VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 m=9 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ folding sink B, 45 uA
+* NMOS cascodes, W=40 L=2 at 15 uA (L = 2 for gm ro)
+XMCA OA VCN FA GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ cascode A, 15 uA
+XMCB V1 VCN FB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ cascode B, 15 uA
+* PMOS cascoded load mirror (low-voltage): loads W=10 L=2 m=2 at 15 uA, cascodes W=40 L=2
+XMLA PA OA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 m=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ load A (mirror input), 15 uA
+XMLB PB OA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 m=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ load B (mirror output), 15 uA
+XMPCA OA VCP PA VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS cascode A
+XMPCB V1 VCP PB VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS cascode B; V1 = stage-1 output
+
+*** stage 2 (VSUP): non-inverting class-AB driver ***
+* Two skewed NMOS pairs compare V1 with VR2, one for each output gate. In each pair the device
+* that feeds its gate's path is 1/4 the width of its partner, so at idle it carries about 1/5 of
+* the tail (7 uA) and its path can swing from 0 to 5 x idle: room for a 2 x limiter on each gate's
+* load, far enough from idle that the loads' mirrors stay out of deep triode.
+* VR2: replica at 10 x the pair devices' density: the tail nodes sit about n kT/q ln 10 up
+* (pa_dc: 0.10 V at ss -40 C, 0.13 V at tt, 0.14 V at ff 85 C), enough for the weak-inversion tails
+* and low enough for the pairs' drains (0.25 V up at ss -40 C, VSUP 1.4 V, idle).
+XMR2 VR2 VR2 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)} $ VR2 replica, 10 uA (2 uA/um, 10 x the pair's density)
+* tails: 4 x the reference diode VNT (W=40 L=1 at 10 uA) = 40 uA each, 0.25 uA/um (weak inversion)
+XM2TA TA VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ tail of pair A, 40 uA
+XM2TB TB VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ tail of pair B, 40 uA
+* pair A: M2A1 (VR2, W=40) feeds the A path, M2A2 (V1, W=160) dumps to VSUP; about 7 / 33 uA idle (0.2 uA/um)
+XM2A1 DA VR2 TA GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair A, path side (1/4 width)
+XM2A2 VSUP V1 TA GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair A, dump side
+* pair B: M2B1 (V1, W=40) feeds the B path, M2B2 (VR2, W=160) dumps to VSUP
+XM2B1 DB V1 TB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair B, path side (1/4 width)
+XM2B2 VSUP VR2 TB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair B, dump side
+* PMOS diodes on VSUP, W=240 L=1 (0.03 uA/um at idle: low Vsg keeps the pairs' drains up at ss,
+* -40 C, 1.4 V; L = 0.5 lowers Vsg further but its drain-induced barrier lowering at VSUP 3.6 V
+* would move the quiescent current)
+XMDA DA DA VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=6 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ diode of the A path, 7 uA idle, 40 uA max
+XMDB DB DB VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=6 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ diode of the B path, 7 uA idle, 40 uA max
+* A path: 1:1 into the NMOS diode DN (W=120 L=1), then 1:12.5 sink at A (W=1500 L=1: 0.33 uA/um at 500 uA, saturated at 0.1 V)
+XMAO DN DA VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=6 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ 7 uA into DN
+XMDN DN DN GND GND sky130_fd_pr__nfet_g5v0d10v5 W=30 L=1 m=4 ad={30*0.29} as={30*0.29} pd={2*(30+0.29)} ps={2*(30+0.29)} $ NMOS diode of the A path
+XMSA A DN GND GND sky130_fd_pr__nfet_g5v0d10v5 W=30 L=1 m=50 ad={30*0.29} as={30*0.29} pd={2*(30+0.29)} ps={2*(30+0.29)} $ A pull-down, about 90 uA idle, 500 uA max
+* B path: 1:10 source into B (W=2400 L=1: weak inversion, saturated at Vsd 0.1 V up to 400 uA)
+XMSB B DB VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=60 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ B pull-up, about 65 uA idle, 400 uA max
+* limiter replica: VBN = Vgs(10 uA, W=10 L=1)
+XMRN VBN VBN GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ VBN replica diode, 10 uA
+* A load (MP's quiescent mirror): MPB1 (gate A) drains into the NMOS diode X, so its Vsd is
+* VSUP - Vgs(X), close to MP's Vsd at the idle output (0.7 V) on both rails: MP's drain-induced
+* barrier lowering is largely matched (pa_dc: 2.2 mA on the low rail, 3.6 mA on the high rail at
+* tt). Its current comes back into A through MXO (1:1, limited to 60 uA, about 2 x idle, by MXL =
+* 6 x the VBN replica), the PMOS diode Z and MZO (1:3.33): A sees a diode of about 90 uA that
+* cannot source more than 200 uA, so the 500 uA sink pulls A to 0.1 V.
+XMPB1 X A VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 m=116 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ MP mirror, 1:33 of MP (ratio set for 2.2 mA at tt, low rail)
+XMX X X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ diode X, about 60 uA idle (MPB1's current)
+XMXO XQ X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ copy of MPB1's current, 1:1
+XMXL Z VBN XQ GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=6 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ copy limiter, 60 uA (6 x the VBN replica)
+XMZ Z Z VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=3 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS diode Z, about 27 uA idle
+XMZO A Z VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=10 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ A pull-up, about 90 uA idle, 200 uA max
+* B load: diode MNB1 (gate B) limited by MNB2 (16 x replica: 160 uA, about 2.5 x idle)
+XMNB1 BP B GND GND sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 m=32 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ MN mirror diode, 1:12.5 of MN (ratio set for 2.2 mA at tt)
+XMNB2 B VBN BP GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=16 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ B limiter, 160 uA
+
+*** stage 3 (VSUP): output devices, unit arrays of W=20 L=0.5 ***
+* MP: 3800 units = 76 mm; kit at ss -40 C, gate 0.1 V, Vsd 0.2 V: 1.71 mA/mm -> 130 mA (R8)
+XMP OUT A VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 m=3800 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ output PMOS, 76 mm
+* MN: 400 units = 8 mm; kit at ss -40 C, gate 1.3 V, Vds 0.2 V: 18.4 mA/mm -> 147 mA (R8)
+XMN OUT B GND GND sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 m=400 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ output NMOS, 8 mm
+
+*** compensation ***
+* outer Miller capacitor (2 fF/um2) with a nulling resistor: sets the dominant pole at V1
+XCM1 OUT NZ1 sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ outer Miller, about 8 pF
+* nulling resistor, 5 kohm: a left-half-plane zero near 3 MHz, lead at the loop crossover in the
+* heavy-drive states (output device in triode, its gate node an integrator). CZ across it ends the
+* lead near 7 MHz: without it the unloaded loop (bridge common mode at idle) rises back over 0 dB
+* at 8 to 13 MHz (pm_bridge, state 2)
+XRZ1 NZ1 V1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, Rz
+XCZ NZ1 V1 sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4 $ across Rz, about 4.5 pF
+.ends pa_ota
