@@ -16,8 +16,8 @@ setup:
 
 demo: rtl
 	signoff sim $(CONFIG) thd10 thd80 --corner tt
-	$(PYTHON) benches/plot_demo.py build/signoff/rebrail.sim.thd10/spec/thd10/tt/tone.dat \
-	  build/signoff/rebrail.sim.thd80/spec/thd80/tt/tone.dat build/demo/waveforms.png
+	$(PYTHON) benches/plot_demo.py build/signoff/rebrail.sim.thd10+thd80/spec/thd10/tt/tone.dat \
+	  build/signoff/rebrail.sim.thd10+thd80/spec/thd80/tt/tone.dat build/demo/waveforms.png
 
 lock:
 	signoff lock

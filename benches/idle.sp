@@ -17,7 +17,7 @@ Vdvdd dvdd 0 PWL(0 0 20u 0 30u {dvdd})
 Vcm vcm 0 PWL(0 0 10u {vcm})
 Vrst rst_n 0 PWL(0 0 40u 0 41u {dvdd})
 * no input: the sources are silent, the 0.5 uF capacitors stay in place
-Xdrv inp inn drive upk=0 f=1k
+Xdrv inp inn drive upk=0 f=1k vpin={vcm*62.5/82.5}
 Xtb inp inn outp outn vdd vrail vsup dvdd vcm rst_n req_hi selp_exp seln_exp testbed
 + attack=0 decay=2
 * ammeter at the VSUP pin
@@ -25,7 +25,7 @@ Vsupm vrail vsup 0
 .control
 set num_threads=1
 save v(outp) v(outn) v(vsup) v(vdd) v(dvdd) v(req_hi) i(vdd) i(vdvdd) i(vsupm)
-tran 0.2u 400u 0 0.5u
+tran 0.2u 400u 0 0.5u uic
 let pvdd = -v(vdd) * i(vdd)
 let pvsup = v(vsup) * i(vsupm)
 let pdvdd = -v(dvdd) * i(vdvdd)

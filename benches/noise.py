@@ -12,7 +12,8 @@ and prints:
                       replaced by 4kT gds |Z|^2 integrated over the band
   switch_noise_uv     the replaced part
   snr_db              20 log10(1 V / noise_corr)
-Stops (exit 1) on a negative or NaN term of any device other than the named on-switch
+Stops (exit 1) when the operating point is not the linear one (op.txt: OUTP and OUTN
+between 0.5 and 0.9 V), on a negative or NaN term of any device other than the named on-switch
 devices' channel noise, on a missing file, or on an unparsed line.
 """
 import math
@@ -65,6 +66,17 @@ def main():
     if math.isnan(temp_c):
         die("SIGNOFF_TEMP is not set")
     kt4 = 4.0 * K_BOLTZ * (temp_c + 273.15)
+    op_path = os.path.join(folder, "op.txt")
+    if not os.path.exists(op_path):
+        die(f"{op_path} not found")
+    with open(op_path) as fh:
+        try:
+            vop = [float(x) for x in fh.read().split()]
+        except ValueError:
+            die("unparsed op.txt")
+    if len(vop) != 2 or not all(0.5 < v < 0.9 for v in vop):
+        die(f"the operating point is not the linear one: OUTP, OUTN = {vop}")
+    print(f"# operating point: OUTP {vop[0]:.4f} V, OUTN {vop[1]:.4f} V")
     terms = read_terms(os.path.join(folder, "noise2.txt"))
     if "onoise_total" not in terms:
         die("onoise_total missing")

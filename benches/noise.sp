@@ -42,6 +42,10 @@ Ijr xch.xproc.vref_lin xch.ref DC 0 AC 0
 set num_threads=1
 set sqrnoise
 op
+* the operating point must be the linear one: noise.py checks the outputs' levels
+let opp = v(outp)
+let opn = v(outn)
+echo "$&opp $&opn" > op.txt
 * the on devices of each gate and their gds at the operating point
 let g1 = @m.xch.xproc.xmuxp.xswl.xmns.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let g2 = @m.xch.xproc.xmuxp.xswl.xmps.msky130_fd_pr__pfet_g5v0d10v5[gds]

@@ -17,14 +17,14 @@ Vdd vdd 0 PWL(0 0 20u {vdd})
 Vcm vcm 0 PWL(0 0 20u {vcm})
 Vdvdd dvdd 0 PWL(0 0 200u 0 210u {dvdd})
 Vrst rst_n 0 PWL(0 0 400u 0 401u {dvdd})
-Xdrv inp inn drive upk=0 f=1k
+Xdrv inp inn drive upk=0 f=1k vpin={vcm*62.5/82.5}
 Xtb inp inn outp outn vdd vrail vsup dvdd vcm rst_n req_hi selp_exp seln_exp testbed
 + attack=0 decay=2
 Vsupm vrail vsup 0
 .control
 set num_threads=1
 save v(outp) v(outn) v(vsup) v(req_hi) i(vdd) i(vdvdd) i(vsupm)
-tran 0.2u 550u 0 0.5u
+tran 0.2u 550u 0 0.5u uic
 let idd = -i(vdd) * 1e3
 let isup = i(vsupm) * 1e3
 let idvdd = -i(vdvdd) * 1e3
@@ -64,5 +64,8 @@ echo "ivsup_run_ma = $&isup3"
 echo "idvdd_run_ma = $&idv3"
 echo "out_diff_max_v = $&odmax"
 echo "out_diff_min_v = $&odmin"
+let vod_mv = abs(vod) * 1e3
+meas tran odpk max vod_mv from=20u to=550u
+echo "out_diff_peak_mv = $&odpk"
 .endc
 .end

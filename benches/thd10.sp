@@ -11,22 +11,23 @@ thd10: THD at 1 kHz, 10 mW into 8 ohm, low rail (row thd_10mw)
 .include $ROOT/benches/lib/controller.sp
 .include $ROOT/benches/lib/drive.sp
 .include $ROOT/benches/lib/testbed.sp
-.include $ROOT/benches/lib/nodeset_tb.sp
-Vdd vdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
-Vcm vcm 0 {vcm}
-Vrst rst_n 0 {dvdd}
+* power-up (the bench starts with `uic`): VDD and VCM in 10 us, DVDD from 20 to 30 us,
+* RST_N at 40 us; the rail source holds the low rail from the start
+Vdd vdd 0 PWL(0 0 10u {vdd})
+Vcm vcm 0 PWL(0 0 10u {vcm})
+Vdvdd dvdd 0 PWL(0 0 20u 0 30u {dvdd})
+Vrst rst_n 0 PWL(0 0 40u 0 41u {dvdd})
 * u = 0.1 V peak: 0.4 V peak differential, 10 mW into 8 ohm
-Xdrv inp inn drive upk=0.1 f=1k
+Xdrv inp inn drive upk=0.1 f=1k vpin={vcm*62.5/82.5}
 Xtb inp inn outp outn vdd vrail vsup dvdd vcm rst_n req_hi selp_exp seln_exp testbed
 + attack=0 decay=2
 * ammeter at the VSUP pin
 Vsupm vrail vsup 0
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
-* 1 ms of settling, then four whole cycles on a 0.5 us grid
-tran 0.5u 5m 0.9m 0.5u
+save v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm) v(xtb.xch.xproc.xpre.tail) v(xtb.xch.xproc.xcmpp.tail) v(xtb.xch.xproc.xcmpn.tail) v(xtb.xch.xampp.x2.tl) v(xtb.xch.xampn.x2.tl)
+* power-up and 1 ms of settling, then four whole cycles on a 0.5 us grid
+tran 0.5u 5m 0.9m 0.5u uic
 linearize v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
 let outp = v(outp)
 let outn = v(outn)
@@ -43,6 +44,19 @@ let ivsup = i(vsupm)
 set wr_singlescale
 set wr_vecnames
 wrdata tone.dat outp outn inp inn vsup selp_exp seln_exp vddv dvddv ivdd idvdd ivsup
+* R4: headroom of each PMOS input pair's tail source, VDD - V(tail), least over the
+* window (read from the transient itself, not the linearized copy)
+setplot tran1
+let hpre = v(vdd) - v(xtb.xch.xproc.xpre.tail)
+let hcmpp = v(vdd) - v(xtb.xch.xproc.xcmpp.tail)
+let hcmpn = v(vdd) - v(xtb.xch.xproc.xcmpn.tail)
+let hpap = v(vdd) - v(xtb.xch.xampp.x2.tl)
+let hpan = v(vdd) - v(xtb.xch.xampn.x2.tl)
+meas tran pre_pair_headroom_v min hpre
+meas tran cmp_pair_headroom_p_v min hcmpp
+meas tran cmp_pair_headroom_n_v min hcmpn
+meas tran pa_pair_headroom_p_v min hpap
+meas tran pa_pair_headroom_n_v min hpan
 * the low rail must have held: REQ_HI never rose
 let reqmax = maximum(v(req_hi))
 echo "req_hi_max_v = $&reqmax"

@@ -11,13 +11,14 @@ thd300: THD at 1 kHz, 300 mW into 8 ohm, high rail (stretch row thd_300mw)
 .include $ROOT/benches/lib/controller.sp
 .include $ROOT/benches/lib/drive.sp
 .include $ROOT/benches/lib/testbed.sp
-.include $ROOT/benches/lib/nodeset_tb.sp
-Vdd vdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
-Vcm vcm 0 {vcm}
-Vrst rst_n 0 {dvdd}
+* power-up (the bench starts with `uic`): VDD and VCM in 10 us, DVDD from 20 to 30 us,
+* RST_N at 40 us; the rail source holds the low rail from the start
+Vdd vdd 0 PWL(0 0 10u {vdd})
+Vcm vcm 0 PWL(0 0 10u {vcm})
+Vdvdd dvdd 0 PWL(0 0 20u 0 30u {dvdd})
+Vrst rst_n 0 PWL(0 0 40u 0 41u {dvdd})
 * u = 0.5477 V peak: 2.191 V peak differential, 300 mW into 8 ohm
-Xdrv inp inn drive upk=0.54772 f=1k
+Xdrv inp inn drive upk=0.54772 f=1k vpin={vcm*62.5/82.5}
 Xtb inp inn outp outn vdd vrail vsup dvdd vcm rst_n req_hi selp_exp seln_exp testbed
 + attack=0 decay=2
 * ammeter at the VSUP pin
@@ -25,8 +26,8 @@ Vsupm vrail vsup 0
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
-* 1 ms of settling, then four whole cycles on a 0.5 us grid
-tran 0.5u 5m 0.9m 0.5u
+* power-up and 1 ms of settling, then four whole cycles on a 0.5 us grid
+tran 0.5u 5m 0.9m 0.5u uic
 linearize v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
 let outp = v(outp)
 let outn = v(outn)

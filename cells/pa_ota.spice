@@ -7,10 +7,15 @@
 *   idle current so that A can fall to 0.1 V and B rise to VSUP - 0.1 V at full drive.
 *   Quiescent output current 2.2 mA at tt, low rail (pa_dc).
 * Stage 3 (VSUP): unit-array MP (from VSUP) and MN (to GND).
-* Compensation: nested Miller, outer CM1 (MIM, 8 pF) from OUT to V1 through RZ (5 kohm) with
+* Compensation: nested Miller, outer CM1 (MIM, 8.9 pF) from OUT to V1 through RZ (5 kohm) with
 *   CZ (4.5 pF) across it; the inner Miller capacitors are the gate-drain capacitances of MP
 *   and MN.
 * IB1, IB2: the bias cell sinks 10 uA from each; closed here by PMOS diodes from VDD.
+* Noise (pa_noise, closed loop gain 4, 20 Hz..20 kHz at OUT): the kit's flicker noise of the 5 V
+*   devices dominates; a current source's drain flicker noise falls as 1/L^2 at a given current, so
+*   the folding sinks are L = 8 and the loads L = 4, and the input pair is 280 um wide (gate
+*   flicker noise goes as 1/(W L)): 16.3 uVrms from pa_ota at tt, about 23 nV/rtHz at its input
+*   averaged over the band (was 43.6 uV with L = 2 sinks and loads and a 200 um pair).
 .subckt pa_ota INM INP OUT IB1 IB2 VDD VSUP GND
 
 *** bias (VDD) ***
@@ -25,24 +30,28 @@ XMB2C VR2 IB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*
 XMB2D VBN IB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ 10 uA into VBN replica
 XMB2E VNT IB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ 10 uA into the stage-2 tail reference
 XMNT VNT VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ stage-2 tail reference diode, 10 uA at 0.25 uA/um
-* NMOS reference diode: unit W=10 L=2 m=2 at 0.5 uA/um; the folding sinks and the VCP sink are m x this unit
-XMNR VN1 VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 m=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ 10 uA reference diode
-* VCN = Vgs + 10 uA x 45 kohm: the folding nodes sit about 0.35 V above GND, so the L = 2
-* folding sinks stay saturated at ss, -40 C
+* NMOS reference diode: unit W=15 L=8 m=2 at 0.33 uA/um; the folding sinks and the VCP sink are m x this unit
+* (L = 8: flicker noise of the folding sinks, see the header; 1 uA/um^2 of gate keeps Vdsat near 0.24 V at tt)
+XMNR VN1 VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=2 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} $ 10 uA reference diode (L = 8 to match the folding sinks)
+* VCN = Vgs + 10 uA x 55 kohm: the folding nodes sit about 0.39 V above GND at tt (0.35 V at ff 85 C,
+* 0.25 V at ss with IB 6 uA), so the L = 8 folding sinks stay saturated (pa_noise sat_sink_mv >= 117 mV
+* at tt, ss, ff, ss with 6 uA and ff with 16 uA) and the NMOS cascodes keep >= 0.22 V over Vdsat (sat_ncas_mv)
 XMNC1 NC1 NC1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ replica of the NMOS cascodes at 10 uA
-XRCN1 VCN NCA GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 1/9
-XRCN2 NCA NCB GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 2/9
-XRCN3 NCB NCC GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 3/9
-XRCN4 NCC NCD GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 4/9
-XRCN5 NCD NCE GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 5/9
-XRCN6 NCE NCF GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 6/9
-XRCN7 NCF NCG GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 7/9
-XRCN8 NCG NCH GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 8/9
-XRCN9 NCH NC1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 9/9
+XRCN1 VCN NCA GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 1/11
+XRCN2 NCA NCB GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 2/11
+XRCN3 NCB NCC GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 3/11
+XRCN4 NCC NCD GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 4/11
+XRCN5 NCD NCE GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 5/11
+XRCN6 NCE NCF GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 6/11
+XRCN7 NCF NCG GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 7/11
+XRCN8 NCG NCH GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 8/11
+XRCN9 NCH NCI GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 9/11
+XRCN10 NCI NCJ GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 10/11
+XRCN11 NCJ NC1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 11/11
 * VCP = VDD - Vsg - 10 uA x 110 kohm for the PMOS cascodes: the loads keep about 1.1 V and the
 * cascodes' Vsd stays near 0.6 V at ss -40 C, where the kit's impact-ionisation current (isub, strong at
 * -40 C) no longer loads V1
-XMPC0 NP1 NP1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ replica of the PMOS loads at 10 uA (loads run 0.75 uA/um)
+XMPC0 NP1 NP1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ replica of the PMOS loads at 10 uA (L = 4 as the loads; loads run 0.75 uA/um)
 XRCP1 NP1 NPX1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 1/22
 XRCP2 NPX1 NPX2 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 2/22
 XRCP3 NPX2 NPX3 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 3/22
@@ -65,25 +74,30 @@ XRCP19 NPX18 NPX19 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, V
 XRCP20 NPX19 NPX20 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 20/22
 XRCP21 NPX20 NPX21 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 21/22
 XRCP22 NPX21 VCP GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 22/22
-XMNS1 VCP VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 m=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ 10 uA sink of the VCP branch
+XMNS1 VCP VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=2 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} $ 10 uA sink of the VCP branch (unit of VN1)
 
 *** stage 1 (VDD): PMOS-input folded cascode ***
 * tail: 6 x the IB1 diode = 60 uA; L = 1 for output resistance
 XMT TL IB1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 m=6 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ tail 60 uA
-* input pair: 200 um / 1 um each at 30 uA (0.15 uA/um, weak inversion): Vsg about 1.22 V at ss -40 C,
-* so VDD 3.0 - 1.41 - Vsg leaves 0.37 V for the tail at ss -40 C (R4, pa_dc headroom_v); separate
+* input pair: 280 um / 1 um each at 30 uA (0.11 uA/um, weak inversion): gate flicker noise 1/(W L), 7.6 uV of
+* pa_ota's 16 uV each (pa_noise tt); 400 um was quieter (14.9 uV) but its gate capacitance (0.5 pF, a pole
+* with Rf || (Rsrc + Ri)) and gm cost 4 deg of phase margin at ff with IB 16 uA (pm 44.4 deg, state 3).
+* VDD 3.0 - 1.41 - Vsg leaves 0.39 V for the tail at ss -40 C (R4, pa_dc headroom_v); separate
 * wells, body = source
-XM1A FA INM TL TL sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 m=10 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ input, INM side, gm about 0.55 mS at ss
-XM1B FB INP TL TL sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 m=10 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ input, INP side
-* folding sinks: 4.5 x reference = 45 uA (30 uA of the pair + 15 uA of the cascode branch)
-XMFA FA VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 m=9 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ folding sink A, 45 uA
-XMFB FB VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 m=9 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ folding sink B, 45 uA
+XM1A FA INM TL TL sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 m=14 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ input, INM side, gm 0.58 mS at ss, 0.52 mS at tt (pa_noise)
+XM1B FB INP TL TL sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 m=14 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ input, INP side
+* folding sinks: 4.5 x reference = 45 uA (30 uA of the pair + 15 uA of the cascode branch); L = 8 for
+* flicker noise (7.9 uV each at OUT, was 28.8 uV at W=90 L=2); W = 135 (not 180) keeps the folding node's
+* capacitance and the phase margin (1 to 2 deg at ff)
+XMFA FA VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=9 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} $ folding sink A, 45 uA
+XMFB FB VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=9 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} $ folding sink B, 45 uA
 * NMOS cascodes, W=40 L=2 at 15 uA (L = 2 for gm ro)
 XMCA OA VCN FA GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ cascode A, 15 uA
 XMCB V1 VCN FB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ cascode B, 15 uA
-* PMOS cascoded load mirror (low-voltage): loads W=10 L=2 m=2 at 15 uA, cascodes W=40 L=2
-XMLA PA OA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 m=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ load A (mirror input), 15 uA
-XMLB PB OA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 m=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ load B (mirror output), 15 uA
+* PMOS cascoded load mirror (low-voltage): loads W=10 L=4 m=2 at 15 uA (L = 4 for flicker noise: 3.6 uV
+* each at OUT, was 6.7 uV at L = 2; L = 6 would cost the mirror pole more phase), cascodes W=40 L=2
+XMLA PA OA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 m=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ load A (mirror input), 15 uA
+XMLB PB OA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 m=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ load B (mirror output), 15 uA
 XMPCA OA VCP PA VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS cascode A
 XMPCB V1 VCP PB VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS cascode B; V1 = stage-1 output
 
@@ -142,7 +156,7 @@ XMN OUT B GND GND sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 m=400 ad={20*0.29} as=
 
 *** compensation ***
 * outer Miller capacitor (2 fF/um2) with a nulling resistor: sets the dominant pole at V1
-XCM1 OUT NZ1 sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ outer Miller, about 8 pF
+XCM1 OUT NZ1 sky130_fd_pr__cap_mim_m3_1 w=66.5 l=66.5 $ outer Miller, about 8.9 pF (8 pF scaled with the pair's larger gm: same crossover)
 * nulling resistor, 5 kohm: a left-half-plane zero near 3 MHz, lead at the loop crossover in the
 * heavy-drive states (output device in triode, its gate node an integrator). CZ across it ends the
 * lead near 7 MHz: without it the unloaded loop (bridge common mode at idle) rises back over 0 dB

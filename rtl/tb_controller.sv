@@ -232,6 +232,8 @@ module tb_controller;
         wait_req(1'b0, 6000000.0, took);
         check("clock restarted: REQ_HI falls within the remaining decay", took >= 0);
 
+        $display("ctl_passed = %0d", passed);
+        $display("ctl_failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
         // with vvp -N, $stop exits with status 1; $stop(0) and $finish(0) print nothing more
         if (failed != 0) $stop(0);

@@ -5,6 +5,9 @@ bias_start: bias start-up from VDD ramps of 10 us and 1 ms, IBk currents into PM
 * Read 200 us after the end of each ramp: each IBk current (uA), the IB pin's distance
 * below VDD (V), the cell's own current from its VDD pin (uA) and the time from the
 * ramp's end to IB1 within 1 % of its final value (us; 0 if already there).
+* Also: the spread of the eight IBk (max - min over the mean, %), the mean's error
+* against the 10 uA target (%), and IB1's peak-to-peak ripple over the last 50 us before
+* the read (uA; a non-zero value means the core loop oscillates).
 .param tr1=10u tr2=1m
 Vd1 vd1 0 PWL(0 0 {tr1} {vdd})
 Vd2 vd2 0 PWL(0 0 {tr2} {vdd})
@@ -52,14 +55,34 @@ foreach rp r10u r1m
     set te = 1m
     set vs = d2
   end
+  let imax = -1
+  let imin = 1
+  let isum = 0
   foreach k 1 2 3 4 5 6 7 8
     meas tran ib find i(v.{$xl}{$k}.vm) at=$tr
+    if ib gt imax
+      let imax = ib
+    end
+    if ib lt imin
+      let imin = ib
+    end
+    let isum = isum + ib
     meas tran vb find v({$x}{$k}) at=$tr
     let a = ib*1e6
     let b = vdf - vb
     echo "ib{$k}_{$rp}_ua = $&a"
     echo "ib{$k}_below_vdd_{$rp}_v = $&b"
   end
+  let imean = isum/8
+  let spr = 100*(imax-imin)/imean
+  let err = 100*(imean/10u - 1)
+  echo "spread_{$rp}_pct = $&spr"
+  echo "mean_err_{$rp}_pct = $&err"
+  let t0 = $tr - 50u
+  meas tran rmax max i(v.{$xl}1.vm) from=$&t0 to=$tr
+  meas tran rmin min i(v.{$xl}1.vm) from=$&t0 to=$tr
+  let rip = (rmax-rmin)*1e6
+  echo "ripple_{$rp}_ua = $&rip"
   meas tran iown find i(v{$vs}) at=$tr
   let a = -iown*1e6
   echo "own_{$rp}_ua = $&a"

@@ -2,14 +2,16 @@ pa_dc: power amplifier quiescent currents and operating point (VSUP 1.4 V and VD
 * closed loop, gain 4, input through Rsrc + Ron = 5.05 kohm; output set to 0.7 V (low rail)
 * and 0.7 V on the high rail (linear-mode idle there); no load, so every current measured is quiescent.
 .include $ROOT/cells/poweramp.spice
+* ib: the current the bias cell sinks from IB1 and IB2 (10 uA; 6 uA at ss, 16 uA at ff: run with --at ib=...)
+.param ib=10u
 .param vsup=1.4 vref=1.41 vo=0.7
 VDD vdd 0 {vdd}
 VSUP vsup 0 {vsup}
 VREF ref 0 {vref}
 VIN vin 0 {(5*vref-vo)/4}
 RS vin in 5.05k
-IB1 ib1 0 10u
-IB2 ib2 0 10u
+IB1 ib1 0 {ib}
+IB2 ib2 0 {ib}
 XA in ref out ib1 ib2 vdd vsup 0 poweramp
 .control
 set num_threads=1

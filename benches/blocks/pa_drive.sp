@@ -5,6 +5,8 @@ pa_drive: output drive within 0.2 V of each rail (R8)
 * corner, and VSUP = VDD = 3.6 V. Also printed: MP's gate (node A) and MN's gate (node B), and the
 * stage-2 pull-down that drives A (MSA): Vds and Vdsat, saturated while Vds > Vdsat.
 .include $ROOT/cells/poweramp.spice
+* ib: the current the bias cell sinks from IB1 and IB2 (10 uA; 6 uA at ss, 16 uA at ff: run with --at ib=...)
+.param ib=10u
 .param vsupp=1.4 vdp={vdd} vf=1.2 vi=0
 VDD vdd 0 {vdp}
 VSUP vsup 0 {vsupp}
@@ -12,8 +14,8 @@ VREF ref 0 1.41
 VIN vin 0 {vi}
 RS vin in 5.05k
 VF out 0 {vf}
-IB1 ib1 0 10u
-IB2 ib2 0 10u
+IB1 ib1 0 {ib}
+IB2 ib2 0 {ib}
 XA in ref out ib1 ib2 vdd vsup 0 poweramp
 .control
 set num_threads=1

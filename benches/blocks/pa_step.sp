@@ -8,6 +8,8 @@ pa_step: power amplifier under a VSUP ramp (1.4 V -> VDD in 20 us) and clip reco
 * pa_step.py reads the four records and prints the glitch during the ramps and the recovery time
 * (from the input's return to |OUT - final| < 10 mV for good) and the overshoot after clipping.
 .include $ROOT/cells/poweramp.spice
+* ib: the current the bias cell sinks from IB1 and IB2 (10 uA; 6 uA at ss, 16 uA at ff: run with --at ib=...)
+.param ib=10u
 .param run=1
 .param vo={run==2 ? 0.2 : 0.7}
 .param vclip={run==3 ? 2.0 : -0.6}
@@ -20,8 +22,8 @@ VIN vin 0 pwl(0 {(5*1.41-vo)/4} 10u {(5*1.41-vo)/4} 10.1u {(5*1.41-vo)/4 + clip*
 RS vin in 5.05k
 VOTH oth 0 {vo}
 RL out oth 8
-IB1 ib1 0 10u
-IB2 ib2 0 10u
+IB1 ib1 0 {ib}
+IB2 ib2 0 {ib}
 XA in ref out ib1 ib2 vdd vsup 0 poweramp
 .control
 set num_threads=1

@@ -4,6 +4,8 @@ pa_thd: power amplifier THD at 1 kHz, 0.7 +/- 0.2 V peak into 4 ohm (each bridge
 * tone (50 mV peak at IN, gain 4) gives 0.2 V peak. 4 ms transient, the last 2 whole cycles
 * are resampled at 0.25 us and written for pa_thd.py (harmonics 2 to 10).
 .include $ROOT/cells/poweramp.spice
+* ib: the current the bias cell sinks from IB1 and IB2 (10 uA; 6 uA at ss, 16 uA at ff: run with --at ib=...)
+.param ib=10u
 .param dv=0 amp=0.05
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8
 VDD vdd 0 {vdd}
@@ -13,8 +15,8 @@ VIN vin 0 dc {(5*1.41-0.7)/4 + dv} sin({(5*1.41-0.7)/4 + dv} {amp} 1k 0 0 180)
 RS vin in 5.05k
 VMID mid 0 0.7
 RL out mid 4
-IB1 ib1 0 10u
-IB2 ib2 0 10u
+IB1 ib1 0 {ib}
+IB2 ib2 0 {ib}
 XA in ref out ib1 ib2 vdd vsup 0 poweramp
 .control
 set num_threads=1

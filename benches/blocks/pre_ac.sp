@@ -59,6 +59,13 @@ let aol = (v(v1p)-v(v1n))/(v(xdut.xa)-v(xdut.xb))
 meas ac ghalf_db find vdb(ghalf) at=1k
 meas ac gdiff_db find vdb(gdiff) at=1k
 meas ac aol_db find vdb(aol) at=10
+* split of the loop gain at 10 Hz: stage 1 (XA-XB to YA-YB) and the output stage (YA-YB to V1P-V1N)
+let a1 = (v(xdut.ya)-v(xdut.yb))/(v(xdut.xa)-v(xdut.xb))
+let a2 = (v(v1p)-v(v1n))/(v(xdut.ya)-v(xdut.yb))
+meas ac stage1_db find vdb(a1) at=10
+meas ac stage2_db find vdb(a2) at=10
+echo "stage1_gain_db = $&stage1_db"
+echo "stage2_gain_db = $&stage2_db"
 meas ac aol1k_db find vdb(aol) at=1k
 meas ac ugf_hz when vdb(aol)=0
 let ph = 180/pi*cph(aol)
@@ -86,5 +93,19 @@ let cm_peak = gcmpk - gcm1k
 echo "cm_gain_1k_db = $&gcm1k"
 echo "cm_peaking_db = $&cm_peak"
 echo "cm_bw_hz = $&cm_bw"
+* frequency of the CM peak (the CMFB's slow path adds a PI zero below the CM bandwidth)
+let gcmdb = vdb(gcm)
+let fv = real(frequency)
+let gmx = vecmax(gcmdb)
+let k = 0
+let kpk = 0
+while k < length(gcmdb)
+  if gcmdb[k] ge gmx
+    let kpk = k
+  end
+  let k = k + 1
+end
+let cm_pk_hz = fv[kpk]
+echo "cm_peak_hz = $&cm_pk_hz"
 .endc
 .end

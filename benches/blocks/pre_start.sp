@@ -27,8 +27,9 @@ SKN vdd v1n kick 0 swk
 * pins settle within the run; the latch physics does not depend on their value
 .control
 set num_threads=1
-save v(v1p) v(v1n) v(vcm)
+save v(v1p) v(v1n) v(vcm) v(xdut.ni) v(xdut.cd1) v(xdut.dl)
 tran 0.05u 300u
+wrdata start_wave.txt v(v1p) v(v1n) v(xdut.ni) v(xdut.cd1) v(xdut.dl)
 meas tran cm90 find v(v1p) at=90u
 meas tran cmn90 find v(v1n) at=90u
 meas tran cm200 find v(v1p) at=299u
