@@ -20,11 +20,17 @@ Vdd vdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Vcm vcm 0 {vcm}
 Vsup vsup 0 {vlow}
-* the input: balanced, through the 0.5 uF coupling capacitors
-Vin sp 0 DC 0 AC 1
-Esn sn 0 sp 0 -1
-Cinp sp inp 0.5u
-Cinn sn inn 0.5u
+* the input: a balanced source at the pins' DC, VCM Rb / (Rb + Rf), holds the pins at AC
+* ground directly. The specification's 0.5 uF coupling capacitors are left out of this
+* bench: at the slow corner ngspice's Newton iteration does not converge on the whole
+* channel (signoff's compatibility mode), and its transient fallback leaves 0.5 uF
+* capacitors charged at random, far from the linear state (docs/failures.md). Without
+* them the pins see zero source impedance instead of 1/(2 pi f 0.5 uF): the preamp's
+* noise gain and its input resistors' noise are then the largest they can be, so the
+* figure is an upper bound on the noise (the two differ below a few hundred Hz only).
+.param vpin = {vcm*62.5/82.5}
+Vin inp 0 DC {vpin} AC 1
+Bsn inn 0 V = {2*vpin} - v(inp)
 Xch inp inn vcm outp outn cmp_p cmp_n selp_exp selp_clamp seln_exp seln_clamp cm_sel
 + vdd vsup dvdd 0 channel
 * linear mode
@@ -41,6 +47,10 @@ Ijr xch.xproc.vref_lin xch.ref DC 0 AC 0
 .control
 set num_threads=1
 set sqrnoise
+* if Newton, gmin and source stepping all fail, ngspice falls back to a transient
+* operating point: let it run 200 us, long enough for the bias and the preamp to start
+* (its default 10 us is not); op.txt below checks that the result is the linear state
+optran 1 1 1 0.2u 200u 0
 op
 * the operating point must be the linear one: noise.py checks the outputs' levels
 let opp = v(outp)

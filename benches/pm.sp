@@ -10,10 +10,15 @@ pm: power amplifier loop gain and phase margin, each bridge state (R8, R9)
 * The input DC is (5 REF - vo)/4 + dvin, where dvin is corrected twice from .op so that OUT
 * lands on the state's level (resistor corners and offset move it).
 * pm_deg is read at the LAST downward 0 dB crossing of |T| (a loop that climbs back over 0 dB
-* above its first crossover is judged where it finally falls through). The deck quits with an
+* above its first crossover is judged where it finally falls through). gm_db is the gain margin:
+* -|T| in dB at every frequency (10 Hz to 1 GHz) where the phase of T crosses -180 + 360 k deg,
+* each echoed, the worst printed (gm_mhz its frequency, gm_crossings their count); a peak of the
+* loop above its crossover that the phase margin misses shows here. The deck quits with an
 * error when a measure finds nothing (a failed meas would keep an old value). Also printed:
 * ugf_mhz, lg3k_db, lg10k_db, the output voltage and current reached (vout_v, iout_ma), and the
 * forward gains at 10 Hz, INM to V1 (a1_dc_db) and V1 to OUT (a23_dc_db).
+* ib: the current the bias cell sinks from IB1 and IB2 (10 uA; check 9 and 11 uA with --at ib=...)
+.param ib=10u
 .param st=1 vref=1.41 dvin=0
 .param vsup={st>3.5 ? vdd : vlow}
 .param vo={st==1 ? 0.2 : st==2 ? 0.7 : st==3 ? 1.2 : st==4 ? vdd-0.2 : 0.2}
@@ -23,10 +28,10 @@ VSUP vsup 0 {vsup}
 VREF ref 0 {vref}
 VTGT tgt 0 {vo}
 VOTH oth 0 {voth}
-IB1 ib1 0 10u
-IB2 ib2 0 10u
-IB3 ib3 0 10u
-IB4 ib4 0 10u
+IB1 ib1 0 {ib}
+IB2 ib2 0 {ib}
+IB3 ib3 0 {ib}
+IB4 ib4 0 {ib}
 * copy V: voltage injection (VINJ ac 1 in series between SUM and INM)
 VIN vin 0 {(5*vref-vo)/4 + dvin}
 RS vin in 5.05k
@@ -104,6 +109,45 @@ foreach st 1 2 3 4 5
     echo "Error: state $st: loop gain at 10 kHz not measured"
     quit 1
   end
+  * gain margin: every frequency where the phase of T crosses -180 + 360 k (k any integer),
+  * interpolated in log f; gm = -|T| there (dB). Each crossing is echoed; gm_db is the worst.
+  let kph = floor((real(tph) + 180)/360)
+  let tdr = real(tdb)
+  let tpr = real(tph)
+  let fr = real(frequency)
+  let nf = length(fr)
+  let nx = 0
+  let gmw = 1000
+  let fgw = -1
+  let jx = 0
+  while jx < nf - 1
+    let k0 = kph[jx]
+    let k1 = kph[jx+1]
+    if k0 <> k1
+      let kb = k0
+      if k1 > k0
+        let kb = k1
+      end
+      let pb = 360*kb - 180
+      let w = (pb - tpr[jx])/(tpr[jx+1] - tpr[jx])
+      let gx = -(tdr[jx] + w*(tdr[jx+1] - tdr[jx]))
+      let fx = exp(ln(fr[jx]) + w*(ln(fr[jx+1]) - ln(fr[jx])))/1e6
+      echo "state $st: crossing of $&pb deg at $&fx MHz: gain margin $&gx dB"
+      if gx < gmw
+        let gmw = gx
+        let fgw = fx
+      end
+      let nx = nx + 1
+    end
+    let jx = jx + 1
+  end
+  if nx = 0
+    echo "Error: state $st: no -180 deg phase crossing of T up to 1 GHz (gain margin not measured)"
+    quit 1
+  end
+  echo "gm_db = $&gmw"
+  echo "gm_mhz = $&fgw"
+  echo "gm_crossings = $&nx"
   let pm = 180 + phu
   let ugfm = ugf/1e6
   echo "pm_deg = $&pm"

@@ -10,10 +10,14 @@ pm_bridge: loop gain of the two power amplifiers joined in the bridge, common an
 * sources SUM->INM in both halves, copy I shunt currents into both SUM nodes; injections equal
 * (common mode, s = +1) or opposite (differential, s = -1):
 *   Tv = -(v(sump) + s v(sumn)) / (v(inmp) + s v(inmn)),  Ti = (iRp + s iRn) / (iFp + s iFn),
-*   T = (Tv Ti - 1) / (Tv + Ti + 2), read at the last downward 0 dB crossing.
+*   T = (Tv Ti - 1) / (Tv + Ti + 2), read at the last downward 0 dB crossing (pm_*_deg) and at
+* every crossing of its phase through -180 + 360 k deg, 10 Hz to 1 GHz (gain margin -|T| dB, each
+* echoed; gm_cm_db / gm_dm_db the worst, gm_*_mhz where).
 * The unloaded common mode of state 2 (both outputs idle at 0.7 V) is the case that catches a
 * loop climbing back over 0 dB at 8 to 13 MHz; its T is written to pmb_s2_cm.txt.
 .include $ROOT/cells/poweramp.spice
+* ib: the current the bias cell sinks from each IB pin (10 uA; check 9 and 11 uA with --at ib=...)
+.param ib=10u
 .param st=1 vref=1.41 dvp=0 dvn=0 sgn=1
 .param vsup={st>3.5 ? vdd : vlow}
 .param vop={st==1 ? 0.2 : st==2 ? 0.7 : st==3 ? 1.2 : st==4 ? vdd-0.2 : 0.2}
@@ -25,18 +29,18 @@ VTP tgp 0 {vop}
 VTN tgn 0 {von}
 VINP vinp 0 {(5*vref-vop)/4 + dvp}
 VINN vinn 0 {(5*vref-von)/4 + dvn}
-IB1 ib1 0 10u
-IB2 ib2 0 10u
-IB3 ib3 0 10u
-IB4 ib4 0 10u
-IB5 ib5 0 10u
-IB6 ib6 0 10u
-IB7 ib7 0 10u
-IB8 ib8 0 10u
-IB9 ib9 0 10u
-IB10 ib10 0 10u
-IB11 ib11 0 10u
-IB12 ib12 0 10u
+IB1 ib1 0 {ib}
+IB2 ib2 0 {ib}
+IB3 ib3 0 {ib}
+IB4 ib4 0 {ib}
+IB5 ib5 0 {ib}
+IB6 ib6 0 {ib}
+IB7 ib7 0 {ib}
+IB8 ib8 0 {ib}
+IB9 ib9 0 {ib}
+IB10 ib10 0 {ib}
+IB11 ib11 0 {ib}
+IB12 ib12 0 {ib}
 * copy V
 RSP vinp inp 5.05k
 RSN vinn inn 5.05k
@@ -139,6 +143,42 @@ foreach st 1 2 3 4 5
       echo "Error: state $st mode $md: loop gain at 3 kHz not measured"
       quit 1
     end
+    * gain margin: every frequency where the phase of T crosses -180 + 360 k (k any integer),
+    * interpolated in log f; gm = -|T| there (dB). Each crossing is echoed; gm_db is the worst.
+    let kph = floor((real(tph) + 180)/360)
+    let tdr = real(tdb)
+    let tpr = real(tph)
+    let fr = real(frequency)
+    let nf = length(fr)
+    let nx = 0
+    let gmw = 1000
+    let fgw = -1
+    let jx = 0
+    while jx < nf - 1
+      let k0 = kph[jx]
+      let k1 = kph[jx+1]
+      if k0 <> k1
+        let kb = k0
+        if k1 > k0
+          let kb = k1
+        end
+        let pb = 360*kb - 180
+        let w = (pb - tpr[jx])/(tpr[jx+1] - tpr[jx])
+        let gx = -(tdr[jx] + w*(tdr[jx+1] - tdr[jx]))
+        let fx = exp(ln(fr[jx]) + w*(ln(fr[jx+1]) - ln(fr[jx])))/1e6
+        echo "state $st mode $md: crossing of $&pb deg at $&fx MHz: gain margin $&gx dB"
+        if gx < gmw
+          let gmw = gx
+          let fgw = fx
+        end
+        let nx = nx + 1
+      end
+      let jx = jx + 1
+    end
+    if nx = 0
+      echo "Error: state $st mode $md: no -180 deg phase crossing of T up to 1 GHz (gain margin not measured)"
+      quit 1
+    end
     let pm = 180 + phu
     let ugfm = ugf/1e6
     if $st = 2
@@ -150,10 +190,14 @@ foreach st 1 2 3 4 5
       echo "pm_cm_deg = $&pm"
       echo "ugf_cm_mhz = $&ugfm"
       echo "lg3k_cm_db = $&lg3k"
+      echo "gm_cm_db = $&gmw"
+      echo "gm_cm_mhz = $&fgw"
     else
       echo "pm_dm_deg = $&pm"
       echo "ugf_dm_mhz = $&ugfm"
       echo "lg3k_dm_db = $&lg3k"
+      echo "gm_dm_db = $&gmw"
+      echo "gm_dm_mhz = $&fgw"
     end
   end
   alter @vjn[acphase] = 0

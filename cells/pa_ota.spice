@@ -119,17 +119,28 @@ XM2A2 VSUP V1 TA GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 ad={40*0.29} as={
 * pair B: M2B1 (V1, W=40) feeds the B path, M2B2 (VR2, W=160) dumps to VSUP
 XM2B1 DB V1 TB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair B, path side (1/4 width)
 XM2B2 VSUP VR2 TB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair B, dump side
-* PMOS diodes on VSUP, W=240 L=1 (0.03 uA/um at idle: low Vsg keeps the pairs' drains up at ss,
-* -40 C, 1.4 V; L = 0.5 lowers Vsg further but its drain-induced barrier lowering at VSUP 3.6 V
-* would move the quiescent current)
+* PMOS diodes on VSUP, L=1 (L = 0.5 lowers Vsg but its channel-length modulation at VSUP 3.3 V doubles
+* the high-rail quiescent current, pa_dc). DA: W=240 (0.03 uA/um at idle: low Vsg keeps pair A's drain
+* up at ss, -40 C, 1.4 V). DB: W=50, see the B path.
 XMDA DA DA VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=6 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ diode of the A path, 7 uA idle, 40 uA max
-XMDB DB DB VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=6 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ diode of the B path, 7 uA idle, 40 uA max
-* A path: 1:1 into the NMOS diode DN (W=120 L=1), then 1:12.5 sink at A (W=1500 L=1: 0.33 uA/um at 500 uA, saturated at 0.1 V)
-XMAO DN DA VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=6 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ 7 uA into DN
+XMDB DB DB VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=25 L=1 m=2 ad={25*0.29} as={25*0.29} pd={2*(25+0.29)} ps={2*(25+0.29)} $ diode of the B path, 7 uA idle, 40 uA max; W=50 (not 240): the DB pole, see the B path
+* A path: 1:2 into the NMOS diode DN (W=120 L=1, 14 uA idle), then 1:6.25 sink at A (W=750 L=1: 0.67 uA/um
+* at 500 uA, Vdsat <= 0.08 V at ss, pa_drive msa_vdsat_v). Same gain DA -> A as 1:1 then 1:12.5, but DN
+* carries twice the current into half the gate area: its pole (was near 5 MHz, 7 uA into MSA's 1500 um^2)
+* moves up about 4 x, which lifted the gain margin with OUT at 1.2 V on the low rail (pm state 3) from
+* 5.5 to 8.9 dB and the phase margin in the heavy states (pm state 4 at fast 49 -> 53 deg).
+XMAO DN DA VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=12 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ 1:2 of DA, 14 uA into DN (faster DN pole)
 XMDN DN DN GND GND sky130_fd_pr__nfet_g5v0d10v5 W=30 L=1 m=4 ad={30*0.29} as={30*0.29} pd={2*(30+0.29)} ps={2*(30+0.29)} $ NMOS diode of the A path
-XMSA A DN GND GND sky130_fd_pr__nfet_g5v0d10v5 W=30 L=1 m=50 ad={30*0.29} as={30*0.29} pd={2*(30+0.29)} ps={2*(30+0.29)} $ A pull-down, about 90 uA idle, 500 uA max
-* B path: 1:10 source into B (W=2400 L=1: weak inversion, saturated at Vsd 0.1 V up to 400 uA)
-XMSB B DB VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=60 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ B pull-up, about 65 uA idle, 400 uA max
+XMSA A DN GND GND sky130_fd_pr__nfet_g5v0d10v5 W=30 L=1 m=25 ad={30*0.29} as={30*0.29} pd={2*(30+0.29)} ps={2*(30+0.29)} $ A pull-down 1:6.25 of DN, about 90 uA idle, 500 uA max
+* B path: 1:10 source into B. DB diode W=50 and MSB W=500 (was 240 and 2400): in weak inversion the
+* transconductance from V1 to B's current (pair gm x 10 = 65 uA / n UT) does not depend on W, but DB's
+* gate area is a fifth, so its pole (was near 4 MHz) moves up about 5 x. That pole set the unloaded loop's
+* (bridge common mode at idle) peak near 9 MHz: gain margin 0.6 -> 7 dB (pm_bridge state 2, pa_lg).
+* Narrower costs drive: DB's Vsg at ss -40 C, 1.4 V leaves pair B's drain less room, so the B limiter
+* is lowered to 120 uA (below); with the 160 uA limiter the sink drive there fell to 39 mA at W=45
+* (pa_drive), and W=45 with 11 uA of bias left stage 2 saturated with OUT at 0.2 V sinking 125 mA at
+* slow (pm state 1: loop gain at 3 kHz 30 dB; 49 dB at W=50). W=60 left 5.9 dB of gain margin.
+XMSB B DB VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=25 L=1 m=20 ad={25*0.29} as={25*0.29} pd={2*(25+0.29)} ps={2*(25+0.29)} $ B pull-up 1:10 of DB, about 65 uA idle, 400 uA max (0.8 uA/um)
 * limiter replica: VBN = Vgs(10 uA, W=10 L=1)
 XMRN VBN VBN GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ VBN replica diode, 10 uA
 * A load (MP's quiescent mirror): MPB1 (gate A) drains into the NMOS diode X, so its Vsd is
@@ -144,9 +155,13 @@ XMXO XQ X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=2 ad={40*0.29} as={40*
 XMXL Z VBN XQ GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=6 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ copy limiter, 60 uA (6 x the VBN replica)
 XMZ Z Z VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=3 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS diode Z, about 27 uA idle
 XMZO A Z VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=10 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ A pull-up, about 90 uA idle, 200 uA max
-* B load: diode MNB1 (gate B) limited by MNB2 (16 x replica: 160 uA, about 2.5 x idle)
-XMNB1 BP B GND GND sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 m=32 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ MN mirror diode, 1:12.5 of MN (ratio set for 2.2 mA at tt)
-XMNB2 B VBN BP GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=16 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ B limiter, 160 uA
+* B load: diode MNB1 (gate B) limited by MNB2 (12 x replica: 120 uA, about 1.85 x idle). With the narrow
+* DB diode (B path) the 160 uA limit needed so much DB current at ss -40 C, 1.4 V that pair B's drain ran
+* out of room: OUT at 0.2 V sinking 125 mA left stage 2 saturated (pm state 1 at slow: loop gain at
+* 3 kHz 39 dB); at 120 uA it is 49 dB and the sink drive there about 150 mA (pa_drive; was 185). MNB2's
+* drop at idle is larger with the lower limit, so MNB1 is 720 um (was 640) for the same quiescent current.
+XMNB1 BP B GND GND sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 m=36 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ MN mirror diode, 1:11.1 of MN (ratio set for 2.2 mA at tt, pa_dc)
+XMNB2 B VBN BP GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=12 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ B limiter, 120 uA
 
 *** stage 3 (VSUP): output devices, unit arrays of W=20 L=0.5 ***
 * MP: 3800 units = 76 mm; kit at ss -40 C, gate 0.1 V, Vsd 0.2 V: 1.71 mA/mm -> 130 mA (R8)

@@ -6,4 +6,4 @@
 .nodeset v(xdut.ya)=0.93 v(xdut.yb)=0.93 v(xdut.xpa)=2.02 v(xdut.xpb)=2.02 v(xdut.tail)=2.45
 .nodeset v(xdut.pa)=1.6 v(xdut.pb)=1.6 v(xdut.la)=0.45 v(xdut.lb)=0.45 v(xdut.vbl)=1.53
 .nodeset v(xdut.cd1)=1.0 v(xdut.cd2)=1.2 v(xdut.ct)=0.6 v(xdut.cms)=1.65 v(xdut.vcn)=1.64
-.nodeset v(xdut.ni)=1.5 v(xdut.nsd)=2.0
+.nodeset v(xdut.ni)=1.38 v(xdut.nsd)=1.45

@@ -2,7 +2,8 @@
 * recovers from both outputs forced to the rail (100 ohm switches from V1P/V1N to
 * VDD for 20 us at t = 100 us: the PMOS pair's input CM then leaves its range, the state
 * the anti-latch devices are there for). Printed: output CM and difference at 90 us and
-* at 300 us, and whether the CM was back within 10 mV of VCM by then.
+* at 300 us, whether the CM was back within 10 mV of VCM by then, and the time from the
+* kick's end until the CM last rose through VCM - 50 mV.
 VDD vdd 0 pwl(0 0 20u {vdd})
 VCMS vcm 0 {vcm}
 IIB ib 0 10u
@@ -39,6 +40,12 @@ let cma = (cm90+cmn90)/2
 let cmb = (cm200+cmn200)/2
 let d90 = (cm90-cmn90)*1000
 let d200 = (cm200-cmn200)*1000
+* recovery after the kick: last upward crossing of the output CM through VCM - 50 mV
+* (the released outputs first swing low while the CMFB unwinds)
+let cmo = (v(v1p)+v(v1n))/2
+meas tran trec when cmo=1.6 rise=last from=120.2u
+let kick_rec_us = (trec - 120.1u)*1e6
+echo "kick_recovery_50mv_us = $&kick_rec_us"
 let ok = abs(cmb - 1.65) lt 0.01
 echo "vocm_after_ramp_v = $&cma"
 echo "vdiff_after_ramp_mv = $&d90"

@@ -1,9 +1,0 @@
-* nodeset_tb: operating-point hints for benches whose channel is in the test bed as XTB (benches/lib/testbed.sp), included.
-* The preamp has more than one DC solution while the solver homes in (both outputs at
-* a rail with its PMOS pair off): start near the intended state, the preamp's tt
-* operating point rounded (as in benches/blocks/pre_nodeset.sp).
-.nodeset v(xtb.xch.xproc.v1p)=1.65 v(xtb.xch.xproc.v1n)=1.65 v(xtb.xch.xproc.xpre.xa)=1.25 v(xtb.xch.xproc.xpre.xb)=1.25 
-.nodeset v(xtb.xch.xproc.xpre.ya)=0.93 v(xtb.xch.xproc.xpre.yb)=0.93 v(xtb.xch.xproc.xpre.xpa)=2.02 v(xtb.xch.xproc.xpre.xpb)=2.02 v(xtb.xch.xproc.xpre.tail)=2.45
-.nodeset v(xtb.xch.xproc.xpre.pa)=1.6 v(xtb.xch.xproc.xpre.pb)=1.6 v(xtb.xch.xproc.xpre.la)=0.45 v(xtb.xch.xproc.xpre.lb)=0.45 v(xtb.xch.xproc.xpre.vbl)=1.53
-.nodeset v(xtb.xch.xproc.xpre.cd1)=1.0 v(xtb.xch.xproc.xpre.cd2)=1.2 v(xtb.xch.xproc.xpre.ct)=0.6 v(xtb.xch.xproc.xpre.cms)=1.65 v(xtb.xch.xproc.xpre.vcn)=1.64
-.nodeset v(inp)=1.25 v(inn)=1.25

@@ -33,7 +33,52 @@ other clamps at 0.2 V, and REQ_HI asks for the high rail. The differential outpu
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of this commit (`make test`, that is `signoff run
+signoff/rebrail.toml` on the schematic netlists, 2026-12-22; `spec/values.csv`), each
+row at each corner. tt: typical, 27 C, VDD 3.3 V; slow: ss, -40 C, VDD 3.0 V, high R and
+C; fast: ff, 85 C, VDD 3.6 V, low R and C. The last `signoff run` line is
+`SIGNOFF OPEN`: not signed off; what is open is listed in `signoff/pending`.
+
+| row (specification) | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| thd_10mw: THD, 1 kHz, 10 mW, low rail | <= 0.05 % | 0.022 % | 0.026 % | 0.022 % | met |
+| thd_80mw: THD, 1 kHz, 80 mW, expanded, high rail | <= 1 % | 0.0073 % | 0.0096 % | 0.010 % | met |
+| phase_margin: each amplifier, five states (worst) | >= 45 deg | 66.5 deg | 80.2 deg | 53.5 deg | met |
+| threshold: rising, each polarity, 30 mismatch samples (range) | 225 to 275 mV | 244.1 to 255.9 mV | 243.5 to 255.5 mV | 244.2 to 256.0 mV | met |
+| snr: 20 Hz to 20 kHz, referred to 1 Vrms | >= 86 dB | 90.6 dB | 91.2 dB | 90.1 dB | met |
+| idle_power: low rail, VDD 3.3 V, transient | <= 12 mW | 9.65 mW | - | - | met (tt only) |
+| efficiency_steps (model) | >= 33 % | - | - | - | not built: Verilog-A model |
+| model_agreement (model) | <= 2 points | - | - | - | not built: Verilog-A model |
+| closed_form_class_b (model) | 22.3 +/- 0.5 % | - | - | - | not built: Verilog-A model |
+| closed_form_class_g (model) | 48.7 +/- 0.5 % | - | - | - | not built: Verilog-A model |
+| thd_300mw (stretch) | <= 1 % | 0.0050 % | - | - | met (tt only) |
+| efficiency_12mw (stretch) | >= 20 % | 21.8 % | - | - | met (tt only) |
+
+The project's own rows, from the same run:
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| controller_test: failed checks of the controller's Icarus test (95 checks) | 0 | 0 | - | - | met |
+| pm_bridge_cm: bridge common-mode loop, five states (worst) | >= 45 deg | 70.8 deg | 85.3 deg | 56.5 deg | met |
+| pm_bridge_dm: bridge differential loop, five states (worst) | >= 45 deg | 67.7 deg | 82.0 deg | 54.0 deg | met |
+| pm_gain_margin: each amplifier, five states (worst) | >= 6 dB | 8.9 dB | 9.3 dB | 9.5 dB | met |
+| pm_bridge_gm_cm: bridge common-mode loop gain margin (worst) | >= 6 dB | 6.9 dB | 7.4 dB | 6.8 dB | met |
+| pm_bridge_gm_dm: bridge differential loop gain margin (worst) | >= 6 dB | 12.3 dB | 12.2 dB | 12.8 dB | met |
+| gain_ratio_p / gain_ratio_n: expanded-to-linear gain (R1) | 2.000 +/- 0.1 % | 2.0001 | 2.0009 | 2.0003 | met |
+| powerup_out_diff: output difference through power-up (R6) | <= 50 mV | 0.0000003 mV | 0.0000003 mV | 0.0000003 mV | met |
+| onset_recovery_20k (stretch, R5) | <= 35 us | 15.5 us | 16.0 us | 15.1 us | met |
+| onset_headroom_20k (stretch, R5) | >= 0.2 V | 0.189 V | 0.164 V | 0.186 V | missed, pending |
+| onset_recovery_1k (stretch, R5) | <= 35 us | 0 us | 0 us | 0 us | met |
+
+![Output waveforms](docs/waveforms.png)
+
+Output waveforms at 10 mW (low rail) and 80 mW (expanded at the peaks, high rail), tt,
+from the tone files of the same run's thd10 and thd80 (plotted by
+`benches/plot_demo.py`). The short common-mode spikes at each mode change cancel in
+V(OUTP)-V(OUTN).
+
+Output levels (bench `modes`, each mode held, same run): linear 0.699 / 0.700 / 0.699 V,
+expanded and clamped 0.198 / 0.199 / 0.198 V at tt / slow / fast (design 0.7 V and 0.2 V).
 
 ## Set-up and use
 

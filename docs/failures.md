@@ -1,8 +1,10 @@
 # Rebrail design failures
 
 Each design failure met on the way: what failed, its cause, its fix, and the run that
-showed it. Runs are `signoff sim` runs on the schematic netlists of the configuration
-named (block benches under `benches/blocks/`, full-channel benches under `benches/`).
+showed it. Runs are `signoff sim` runs on the schematic netlists, of a block bench under
+`benches/blocks/` (configuration `signoff/blocks.toml`) or of a full-channel bench
+under `benches/` (configuration `signoff/rebrail.toml`), at the corner named. Attempts
+that were tried and not kept are listed with the failure they belong to.
 
 ## Power amplifier (pa_ota, pa_fb)
 
@@ -51,6 +53,76 @@ named (block benches under `benches/blocks/`, full-channel benches under `benche
   (g x A3 / C, A3 = 0.15 to 0.25), the THD at 1 kHz needs more loop gain at idle. Cm1 6 / 7 /
   8 pF gave fast worst PM 40 / 43 / 46 deg (Rz 5 k, no CZ) and pa_thd tt 0.018 / 0.021 /
   0.025 %. Kept 8 pF.
+### Noise (second pass)
+- Channel SNR 83.6 to 84.1 dB (limit 86): each pa_ota gave 43.7 uVrms at the differential
+  output. Cause (new block bench pa_noise, tt): flicker noise of the 5 V NMOS folding sinks
+  (W=90 L=2 at 45 uA: 28.8 uV each at OUT, 83 % of pa_ota's power); the kit's nfet_g5v0d10v5
+  has noia 2.6e41 (pfet 3e40), and a current source's drain flicker noise goes as Id/L^2 at a
+  given current whatever its W. Then the 200/1 input pair (9.0 uV each, gate noise 1/(W L))
+  and the L = 2 PMOS loads (6.7 uV each). Fix: sinks W=135 L=8 (7.9 uV each), loads W=20
+  (2 x 10) L=4 (3.6 uV), pair 280/1 (7.6 uV); pa_ota 16.3 uV at tt (pa_noise), 15.6 ss, 16.8 ff.
+- First cut of that fix (sinks W=180 L=8, pair 400/1, 14.5 uV) lost 8 deg of phase margin at
+  tt in state 4 (53 deg). Cause: the wider pair's gm raised the crossover 9 %, its gate
+  capacitance (0.5 pF with Rf || (Rsrc + Ri) = 12 kohm: a pole near 26 MHz) and the larger
+  folding-node and mirror capacitances added lag. Fix: CM1 scaled with gm (8 -> 8.9 pF),
+  narrower sinks (W=135), pair 280/1: pm at ff 49.1 deg (was 48.7), ff with IB 16 uA 48.4
+  (was 48.9; 44.4 with the 400 um pair). The L = 8 sinks need more Vds (Vdsat 0.24 V at tt):
+  VCN lift 45 -> 55 kohm; 65 kohm left the NMOS cascodes 0.12 V from triode at ff with IB 16 uA.
+- A lead capacitor across Rf (0.2 to 0.4 pF in pa_fb) gave +7 to +12 deg in pm, but made the
+  unloaded loop (pm_bridge state 2 common mode) cross 0 dB again near 11 MHz (pm_cm -29 deg).
+  Not kept.
+- Found, not fixed: the unloaded loop (bridge common mode at idle; new bench pa_lg) has a gain
+  margin of only 0.3 to 0.8 dB near 8 to 11 MHz in the old design and in the new one (pa_lg
+  r1_gm_db tt 0.38 old, 0.49 new; ff with IB 16 uA 0.08 old, 0.50 new). pm_bridge reads only the
+  phase at the last 0 dB crossing and misses it. Cause: the outer Miller loop (V1 -> stage 2 ->
+  OUT -> CM1/RZ/CZ -> V1) with the unloaded output stage: the A path (DA -> MAO -> DN -> MSA,
+  plus the MPB1 -> X -> Z -> MZO loop on A) lags the B path by about 180 deg at 9 MHz (node A
+  -290 deg against V1, node B -108 deg), so the two halves cancel and the loop peaks. Tried: a
+  V1-to-GND capacitor (2 pF: worse), an RC snubber on V1 (2 kohm + 4 pF: gain margin 2 dB but pm
+  at ff 38 deg), CZ 3.5 / 7 pF (gain margin -0.6 / +2 dB, pm at ff 46.9 / 44.2 deg), Rz 3.8 / 5.8
+  kohm (gain margin 1.2 / 0.1 dB at tt; pm at ff 47.2 / 50.3 deg, at ff with IB 16 uA 47.9 / 36.9).
+  Every knob that adds phase margin in the heavy states (faster A path: MAO 1:2 into a 2 x DN,
+  +2.5 deg; MSA/MDN at L = 0.75, +2.5 deg) lowered the gain margin below 0 dB at tt (-0.5, -0.3
+  dB), and MSA at L = 0.5 (+5 deg) or 0.75 also raised the high-rail quiescent current (drain-
+  induced barrier lowering with A at 2.5 V: 14 / 5.2 mA at tt instead of 4.05). Needs a stage-2
+  rework (A path pole at DN near 5 MHz: 7 uA idle into MSA's 1500 um^2 gate).
+- THD of one amplifier 0.026 % (budget 0.02 %) not improved. Cause: in the loaded idle state
+  stage 2 + 3 have about 0 dB of gain (pm a23_dc_db -0.3 dB in state 2: diode-like gate loads and
+  weak-inversion output devices into 4 to 8 ohm), so the outer Miller integrator carries all the
+  loop gain (lg3k 49 dB in state 2) and its Miller factor (1 + A23) swings with the output current.
+  Tried: two-pole compensation (CM1 as 26.7 + 13.4 pF in series, 100 kohm to GND at the middle):
+  loop gain at 3 kHz +22 dB in the unloaded states but +2 dB in state 2, and THD 0.038 % (worse:
+  the loop gain now swings more with A23). Not kept.
+### Gain margin (third pass)
+- Unloaded loop (bridge common mode at idle; pm_bridge state 2 cm, pa_lg) gain margin 0.6 to 0.8 dB at
+  tt/slow/fast, and OUT at 1.2 V on the low rail (pm state 3) 5.5 dB at tt, 5.9 at slow. Neither showed
+  in pm/pm_bridge, which read only the phase at the last 0 dB crossing. Bench fix: pm and pm_bridge now
+  read -|T| at every crossing of the phase through -180 + 360 k deg (10 Hz to 1 GHz), echo each and
+  print the worst (gm_db, gm_cm_db, gm_dm_db, with *_mhz); no crossing stops the run; --at ib=... works.
+  Cause: the two mirror poles of stage 2, each a few uA into a very wide mirror output: DB (7 uA into
+  MSB's 2400 um^2, near 4 MHz) and DN (7 uA into MSA's 1500 um^2, near 5 MHz). With the output stage
+  unloaded (gain in the hundreds) the outer Miller loop V1 -> OUT -> CM1 -> V1 crosses unity near 10 MHz
+  with only about 30 deg, so T peaks there. Fix: DB diode and MSB a fifth as wide (W=50 / 500, same 1:10,
+  L = 1): in weak inversion the transconductance into B (65 uA / n UT) doesn't depend on W, the pole
+  moves about 5 x up; MAO 1:2 into DN (14 uA) and MSA half as wide (1:6.25): same gain, DN pole about
+  4 x up. Unloaded gain margin (pm_bridge state 2 cm) 6.8 to 7.4 dB at tt/slow/fast (6.7 at fast with
+  11 uA bias), pm state 3 8.9 to 9.5 dB, pm state 4 at fast 49 -> 53.5 deg. Design 10 dB not reached.
+- Tried first, not kept: RZ 2.5 kohm (unloaded gain margin 2.7 to 3.5 dB, pm at fast 44 deg), plain
+  Miller without RZ/CZ (7.8 dB, pm at fast 36 deg), 1 pF from V1 to GND (worse), stage-2 tails 30 uA
+  (worse, -2.4 dB) or 60 uA (+3.5 dB but state 3 4.6 dB and the quiescent current moves); DB/MSB at
+  L = 0.5 or 0.75 (unloaded 7 to 9 dB at L = 0.5, but MSB's channel-length modulation at VSUP 3.3 V
+  raised the high-rail quiescent current 3.6 -> 5.5 to 7.7 mA; L = 0.75 gave only 2.6 dB); ratio 1:5
+  on B (THD 0.032 %: half the transconductance into B, H2 -86 dB); a standing 5 to 10 uA in DA/DB with
+  smaller ratios (gain margin >= 10 dB but THD 0.04 %, pm at fast 33 to 42 deg, loop gain at 3 kHz 46 dB).
+- Narrow DB diode cost drive: DB's Vsg at ss -40 C, 1.4 V leaves pair B's drain less room. With the
+  160 uA B limiter MNB2: sink drive at 0.2 V fell to 39 mA at W=45 (pa_drive slow), 142 mA at W=60,
+  and with OUT at 0.2 V sinking 125 mA (pm state 1, slow) stage 2 saturated: loop gain at 3 kHz 39 dB.
+  W=45 with the 120 uA limiter still saturated there with 11 uA of bias (30 dB); W=60 left the unloaded
+  gain margin at 5.9 dB (fast, 11 uA). Kept W=50: 48.6 dB and 6.7 dB in those two cases; sink drive at
+  slow 162 mA (152 with 11 uA), was 185.
+  Fix: MNB2 12 units (120 uA, 1.85 x idle): B rises with less DB current; MNB1 720 um (was 640) so the
+  quiescent current stays 2.1 to 2.2 mA (MNB2's larger drop at idle). Lower limits (100 uA) raised the
+  quiescent current (limiter's triode drop) 2.2 -> 2.6 mA at tt.
 
 ## Processor blocks (preamp, divider, ladder, comparator)
 
@@ -96,6 +168,35 @@ named (block benches under `benches/blocks/`, full-channel benches under `benche
   fast ramps in one transient (a DC sweep does not follow the latch either).
 - **Hysteresis 36.6 mV at alpha 1.3** (pair in moderate inversion). Fix: pair W/L 80 a side (weak
   inversion), alpha 1.23: 21.8 / 20.5 / 22.2 mV at tt / slow / fast.
+- **CM error of 4.6 / -0.9 / -5.6 mV (slow / tt / fast) and 5.1 mV sigma (pre_ac, 10 samples).**
+  Cause: the CMFB (diode-loaded NMOS pair mirrored 1:1 into the injectors) had a CM loop gain of
+  only about 0.14 uA/mV a side, so any 1 % error of the fixed loads' current against the pair and
+  class-AB currents (corner, mismatch) left mV of CM error. Fix: a slow integrating path in
+  parallel with the fast one: 1/40 copies of both diode currents meet on node ni (12.8 pF, half
+  to VDD, half to GND) which drives slow injectors (3 uA of the 10); at DC the pair is balanced,
+  so the error is the pair's own offset: 0.02 / 0.16 / -0.11 mV, sigma 0.86 mV (pre_ac, 10 samples).
+- **The integrator's first cut peaked the VCM-to-CM response by 1.4 dB** (1/5 copies, 6.4 pF):
+  a PI zero too close to the CM crossover. Fix: less slow-path gain (1/40 copies) and more
+  capacitance: 0.11 / 0.14 / 0.10 dB (tt / slow / fast).
+- **Small copies and the NMOS mirror of the slow path gave 1.8 mV of CM sigma** (0.6/16 NMOS
+  at Vov 0.5 V: 2.7 % mirror error in one sample). Cause: this kit's mismatch is in voff and
+  nfactor, felt in weak and moderate inversion; strong inversion matches well. Fix: long
+  series-stacked copies in strong inversion (PMOS 4 x 1.2/12, NMOS 3 x 1/20).
+- **A bigger CMFB pair (160/4) cut the offset but gave 8 % CM step overshoot** (pre_step slow;
+  0.8 mV on a 10 mV VCM step). Cause: its capacitance costs phase in the fast CM loop (not the sense
+  node: feedforward caps across the sense resistors did not help). Fix: 120/3: 3.2 % overshoot,
+  0.86 mV sigma.
+- **CI all to VDD kept the CM 24 mV off for 70 us after the VDD ramp** (pre_start tt): ni rose
+  with VDD, the slow injectors were off and the copies' current slewed ni back. Fix: half of CI to GND.
+- **Loop gain 75.9 dB at ff.** Causes: the NMOS cascode (L 1) and the fixed-load stack (W/L 5)
+  both at the edge of saturation at ff 85 C (YA about 0.88 V): cascode gm/gds 21, load gm/gds 15.
+  Fix: cascode 40/2, loads 320/32 (W/L 10): 79.3 dB at fast (still 0.7 dB short). Tried: cascode
+  bias diode wider or narrower (both worse at ff), NMOS cascode 80/4 (no gain), PMOS cascode
+  80/4 (+0.6 dB, 5 degrees of phase), MXA L 8 -> 16 (+0.2 dB, kept).
+- **Doubling the pair (6400 um2 a side, for 1/f noise) peaked the DM loop by 4.3 dB**
+  (pre_ac tt). Cause: the pair's gate capacitance at the summing node. Fix: Cf = 3.2 pF across
+  each Rf (zero cancels the pole; closed-loop pole at 2.5 MHz): 0.001 dB; DM step overshoot
+  3.5 % against 15.9 % before (pre_step tt).
 
 ## Bias, switches and controller (bias, levelshift, mux3, mux2, controller)
 
@@ -127,6 +228,25 @@ named (block benches under `benches/blocks/`, full-channel benches under `benche
 - **Testbench case error, not a design error.** A 1 ns expansion after the attack expiry
   raised REQ_HI only for 1 ns (too short to be synchronised), so the "falls after decay"
   wait returned at once and the next case saw the expired timer. Fix: a 10 us expansion.
+- **Constant-gm spread fixed by a Vgs/R reference.** Cause of the -40 %/+62 %: the
+  beta multiplier's current goes as 1/(mobility R^2); cold + high R starves it, hot + low R
+  doubles it. Fix: threshold-referenced self-biased core, I = Vgs1/(RS - RD): a res_high_po
+  segment moves +9.8 %/-11.2 % (slow/fast) and M1's Vgs (40/2, 10 uA) +11.4 %/-10.4 %, so
+  Vgs/R moves only +1.5 %/+1.0 % (bench bias_char). Cell: 9.99 / 9.90 / 10.29 uA at
+  tt/slow/fast (bench bias_start). Run: bias_char, bias_start.
+- **Vgs/R core oscillated.** With M1 40/2 and a 2 x 2 um cap on M1's drain D,
+  every corner oscillated (IB1 ripple 40-200 uA p-p); bigger M1 (80/4) oscillated even
+  with 30 x 30. Cause: the second pole at A (1/gm of the follower M2 against nine M1-size
+  gates) near the local loop's crossover. Fix: 50 x 50 um MIM on D (dominant pole), M2
+  40/2; a 100 mV, 10 ns VDD step now settles to 0.1 % in 0.3 us, monotonic after the
+  edge. Run: temporary sweep deck (not kept), then bias_vdd.
+- **Coarse time step faked ringing.** With a 0.2 us max step the VDD-step
+  response seemed to ring for 1.5 us; with 20 ns it did not. Fix: bias_vdd uses 20 ns.
+- **Output matching vs headroom.** Undegenerated outputs at low overdrive: 1.4-6.5 %
+  spread of the eight IBk (5 mismatch samples). 20 kohm source resistors gave 0.7-1.6 %,
+  but at slow, VDD 3.0 M2 went into triode and M4 nearly so (IB -10 % against tt,
+  20 %/V supply sensitivity). Fix: 10 kohm (0.1 V) and M2 40/2, M3/M4 40/4 (lower
+  Vgs/Vsg): spread 1.1-2.5 %, 3-3.7 %/V. Run: bias_start --samples 5, bias_vdd (slow).
 
 ## Channel benches
 
@@ -134,12 +254,42 @@ named (block benches under `benches/blocks/`, full-channel benches under `benche
   Cause: the amplifiers that close each pa_fb in the bench were ideal (gain 1e5, no
   pole), so the loop through the mux's break-before-make gap had no time constant.
   Fix: a bench amplifier of 100 dB and 10 MHz gain-bandwidth. Run: thresh, tt.
+- **Threshold runs at slow gave no figure (10 of 90) and thd10 read 0.07 % at slow.**
+  Cause: the benches started from ngspice's operating point, which at slow failed
+  (gmin and source stepping) and fell back to a transient operating point that left
+  the preamp or a comparator in a wrong state. Fix: every transient bench starts with
+  `uic` from a power-up (VDD and VCM in 10 us, DVDD, then RST_N), the coupling
+  capacitors charged to the pins' DC. Run: thresh and thd10 at slow.
+- **thd_10mw read 0.070 % at slow after the power-up fix.** Cause: the constant-gm bias
+  gave 6 uA at slow, starving the power amplifiers (quiescent 1.4 mA, more crossover
+  distortion: h3 and h5 dominated V(OUTP)-V(OUTN) and the summing nodes). Fix: the bias
+  became a threshold-referenced reference (10 uA at every corner, within 3 %);
+  thd_10mw at slow 0.025 %. Run: thd10, slow.
+- **The output levels sat 14 to 19 mV low at slow** (0.686 V linear, 0.181 V expanded).
+  Cause: the preamp's CM error (+4.6 mV at slow), which every output multiplies by 3
+  (linear) or 4 (expanded). Fix: an integrating CMFB path in the preamp; levels
+  0.6998 V and 0.1989 V at slow. Run: modes, slow.
 - **The noise bench crashed ngspice (exit -11) before any analysis.** Cause: a
   current injection named a node, xch.xproc.ref, that is a port of the processor and
   so exists only as xch.ref. Fix: the injection names xch.ref. Run: noise, tt.
 - **The noise bench stopped on negative terms that were not the switches'.** Cause: the
   gate drivers and decoders of the muxes hold nodes at a rail with fully-on NMOS at
   zero drain-source voltage, the same kit fault as R7's switches; their terms are
-  -1e-19 V^2 or less against a total near 4e-9 V^2. Fix: negative terms below 1e-6 of
+  -1e-19 V^2 or less against a total near 1e-9 V^2. Fix: negative terms below 1e-6 of
   the total are listed and counted as zero (42 at tt, 0.001 uV together); NaN, or a
   larger negative term, still stops the run. Run: noise, tt.
+- **SNR 83.6 to 84.1 dB against 86 dB.** Cause: 1/f noise of the power amplifiers'
+  NMOS folding sinks (83 % of pa_ota's noise power). Fix: longer sinks and loads, a
+  larger input pair (see the power amplifier's notes); 90.1 to 91.2 dB. Run: noise.
+- **The noise bench's operating point at slow was not the linear state.** Cause: under
+  signoff's ngspice settings (HSPICE compatibility mode) Newton, gmin and source
+  stepping all fail on the whole channel at slow, even from a nodeset of every node at
+  the right solution; the transient fallback then starts the 0.5 uF coupling
+  capacitors from an arbitrary charge and ends with the pins at -0.9 to 2.5 V. The
+  same deck converges outside that mode, and with the first-cut bias, preamp and power
+  amplifier all together. Tried: a 200 us and 1 ms transient fallback, nodesets of every
+  node, rshunt, itl1, gmin, gear, the capacitors' initial condition. Fix: the noise
+  bench holds the pins at AC ground by the balanced source at their DC, without the
+  coupling capacitors, and lets the transient fallback run 200 us; the figure is then
+  an upper bound on the noise (zero source impedance at the pins). The bench stops if
+  the outputs are not at their linear levels. Run: noise, tt, slow and fast.
