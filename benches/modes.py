@@ -12,28 +12,17 @@ whole 1 kHz cycle of each mode (linear, expand+, expand-) and prints:
   gain_ratio_p, gain_ratio_n     expanded-to-linear gain of each amplifier (design 2.000)
 A missing file or column, or too few points, is an error (exit 1).
 """
-import os
-import sys
-
 import numpy as np
+
+from wrdata import die as _die, load
 
 
 def die(msg):
-    print(f"modes.py: error: {msg}")
-    sys.exit(1)
+    _die("modes.py", msg)
 
 
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "modes.dat")
-    if not os.path.exists(path):
-        die(f"{path} not found")
-    with open(path) as fh:
-        head = [h.lower() for h in fh.readline().split()]
-    d = np.loadtxt(path, skiprows=1)
-    c = {h: d[:, i] for i, h in enumerate(head)}
-    for need in ("time", "outp", "outn", "inp", "inn"):
-        if need not in c:
-            die(f"column {need} missing")
+    c = load("modes.py", "modes.dat", ("time", "outp", "outn", "inp", "inn"))
     t = c["time"]
     u = (c["inp"] - c["inn"]) / 2.0
     fits = {}

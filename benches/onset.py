@@ -13,28 +13,18 @@ prints:
   late_headroom_v  least headroom over that last 40 %
 A missing file or column, or a burst that never expands, is an error (exit 1).
 """
-import os
-import sys
-
 import numpy as np
+
+from wrdata import die as _die, load
 
 
 def die(msg):
-    print(f"onset.py: error: {msg}")
-    sys.exit(1)
+    _die("onset.py", msg)
 
 
 def main():
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "burst.dat")
-    if not os.path.exists(path):
-        die(f"{path} not found")
-    with open(path) as fh:
-        head = [h.lower() for h in fh.readline().split()]
-    d = np.loadtxt(path, skiprows=1)
-    c = {h: d[:, i] for i, h in enumerate(head)}
-    for need in ("time", "outp", "outn", "inp", "inn", "vsup", "selp_exp", "seln_exp"):
-        if need not in c:
-            die(f"column {need} missing")
+    c = load("onset.py", "burst.dat",
+             ("time", "outp", "outn", "inp", "inn", "vsup", "selp_exp", "seln_exp"))
     t = c["time"]
     exp = (c["selp_exp"] > 0.5 * max(c["selp_exp"].max(), 1e-9)) | \
           (c["seln_exp"] > 0.5 * max(c["seln_exp"].max(), 1e-9))

@@ -19,32 +19,14 @@ vsup; optional selp_exp, seln_exp, ivdd, ivsup, idvdd, vddv, dvddv.
 Any missing column or non-finite value is an error (exit 1): no figure is guessed.
 """
 import argparse
-import os
-import sys
 
 import numpy as np
 
+from wrdata import die as _die, load
+
 
 def die(msg):
-    print(f"thd.py: error: {msg}", file=sys.stderr)
-    print(f"thd.py: error: {msg}")
-    sys.exit(1)
-
-
-def load(path):
-    if not os.path.exists(path):
-        die(f"{path} not found")
-    with open(path) as fh:
-        head = fh.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(head):
-        die(f"{path}: {data.shape} does not match header {head}")
-    cols = {}
-    for i, name in enumerate(head):
-        cols[name.lower()] = data[:, i]
-    if not np.all(np.isfinite(data)):
-        die(f"{path}: non-finite values")
-    return cols
+    _die("thd.py", msg)
 
 
 def main():
@@ -56,11 +38,7 @@ def main():
     ap.add_argument("--modes", action="store_true", help="fit each mode (expanded benches)")
     a = ap.parse_args()
 
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    c = load(os.path.join(folder, a.file))
-    for need in ("time", "outp", "outn", "inp", "inn", "vsup"):
-        if need not in c:
-            die(f"column {need} missing (have {sorted(c)})")
+    c = load("thd.py", a.file, ("time", "outp", "outn", "inp", "inn", "vsup"))
     t = c["time"]
     dt = np.median(np.diff(t))
     period = 1.0 / a.f

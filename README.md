@@ -23,7 +23,7 @@ decay from pins.
                               v                           |
                      controller (SystemVerilog, DVDD) ----+--> REQ_HI --> rail source --> VSUP
                      CLK RST_N ATTACK[1:0] DECAY[1:0]
- bias (constant-gm, start-up, VDD) --> 10 uA sinks to every block
+ bias (Vgs/R reference, start-up, VDD) --> 10 uA sinks to every block
 ```
 
 Linear mode: OUTP = 0.7 + 2u, OUTN = 0.7 - 2u, u = (V(INP) - V(INN))/2. Above the

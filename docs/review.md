@@ -32,6 +32,14 @@ Runs named here:
 | 1: with a non-zero attack time, an ordinary loud tone may never get the high rail | the controller's attack timer starts at the first expansion and is cleared only after a decay time without expansion; once expired, any present or new expansion raises REQ_HI (rtl/controller.sv) | the controller's own test plays a 1 kHz tone whose expansions last 0.32 ms every 0.5 ms with ATTACK = 1 ms: REQ_HI after 1002 us; a 10 us expansion inside the attack time raises nothing (row controller_test, 95 checks, 0 failed) | fixed |
 | 2: the phase-margin bench never applies the loads the amplifiers see in the bridge | `pm_bridge`: both amplifiers joined by 8 ohm, loop gain for in-phase and opposite-phase signals in every state, phase and gain margin (rows pm_bridge_cm, pm_bridge_dm, pm_bridge_gm_cm, pm_bridge_gm_dm) | the first cut passed the phase margin but had under 1 dB of gain margin in the unloaded common-mode loop (found by `pa_lg` and the gain-margin read-out); after the stage-2 rework: common mode 56.5 deg and 6.8 dB worst (fast), differential 54.0 deg and 12.2 dB worst; CI run | fixed |
 
+## Departure from the specification's text
+
+- The specification asks for a constant-gm bias with start-up. The first cut was one and
+  spread -40 % / +62 % over the corners, which starved the power amplifiers at slow
+  (thd_10mw 0.070 %). The bias is now a threshold-referenced Vgs/R reference with
+  start-up (9.9 / 10.0 / 10.3 uA at slow / tt / fast, `bias_start`); it stays on the
+  pending list for the lead's decision.
+
 ## Design targets still missed (no limit of the specification)
 
 - Power amplifier THD 0.022 / 0.028 / 0.022 % at tt / slow / fast (`pa_thd`, 0.2 V peak
