@@ -293,3 +293,11 @@ that were tried and not kept are listed with the failure they belong to.
   coupling capacitors, and lets the transient fallback run 200 us; the figure is then
   an upper bound on the noise (zero source impedance at the pins). The bench stops if
   the outputs are not at their linear levels. Run: noise, tt, slow and fast.
+- **The R1 gain-ratio rows failed at every corner (1.991 to 1.997 against 2.000 +/- 0.1 %).**
+  Cause: a measurement fault, not the circuit's: the ratio was fitted on the 80 mW tone,
+  whose expanded stretches span only u = 0.25 to 0.28 V, so a millivolt of distortion or
+  the amplifiers' lag moved the fitted slope by tenths of a percent. The processor alone
+  with ideal amplifiers gave 1.9998 (proc_dc, tt). Fix: the bench `modes` holds each mode
+  in turn with a small tone and fits each output over a whole cycle: 2.0001 / 2.0009 /
+  2.0003 at tt / slow / fast. thd80 still prints its fitted ratio, judged by no row.
+  Run: modes, every corner.

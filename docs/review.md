@@ -59,3 +59,15 @@ Runs named here:
   0.01 %, but their cause (the REF and v3 switches' timing, or the common-mode loop's
   settling) has not been found.
 
+
+## Bench gaps found in the project's own read
+
+- The tone benches print REQ_HI's extreme over the analysis window (`req_hi_max_v` on
+  thd10 and eff12, `req_hi_min_v` on thd80 and thd300) but do not stop when the rail
+  condition of their row is broken; a run whose rail moved would still be judged. In the
+  CI run the condition held at every corner (0 V on the low-rail benches, DVDD on the
+  high-rail ones).
+- The noise bench takes each on-switch's gds from ngspice's operating point of the
+  device instance; the PMOS switches are m = 3 instances, and whether the reported gds
+  includes the multiplier was not checked. The switches' part is 0.30 uV of 29.6 uV at
+  tt, so even a threefold error leaves the SNR unchanged to 0.01 dB.
