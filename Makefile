@@ -4,17 +4,21 @@
 #                of each mode, and build/demo/waveforms.png
 #   make test    the controller's own test and the whole sign-off (signoff run)
 #   make rtl     the controller for d_cosim (build/rtl/controller.vvp)
+#   make layout  the drawn processor, build/layout/processor.gds (layout/processor.py, run by
+#                $PYTHON_EXE, the Python that has the klayout module)
+#   make layout-png  docs/layout.png, the picture of the drawn processor (committed)
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/rebrail.toml
 
-.PHONY: setup demo test signoff lock clean
+.PHONY: setup demo test signoff lock clean layout layout-png
 include rtl/rtl.mk
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 
-demo: rtl
+demo: rtl layout
 	signoff sim $(CONFIG) thd10 thd80 --corner tt
 	$(PYTHON) benches/plot_demo.py build/signoff/rebrail.sim.thd10+thd80/spec/thd10/tt/tone.dat \
 	  build/signoff/rebrail.sim.thd10+thd80/spec/thd80/tt/tone.dat build/demo/waveforms.png
@@ -22,7 +26,22 @@ demo: rtl
 lock:
 	signoff lock
 
-test: rtl test-rtl
+layout: build/layout/processor_sim.spice
+
+build/layout/processor.gds: layout/processor.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/processor.py build/layout processor
+
+# the netlist the benches simulate: Magic's extraction (signoff extract), parallel fingers merged
+build/layout/processor_sim.spice: build/layout/processor.gds layout/merge_fingers.py $(wildcard cells/*.spice)
+	signoff extract -D simnet= --out build/signoff/processor.extract signoff/processor.toml processor
+	$(PYTHON) layout/merge_fingers.py build/extracted/processor.spice $@
+
+layout-png: build/layout/processor.gds
+	$(PYTHON_EXE) layout/png.py build/layout/processor.gds docs/layout.png
+
+test: rtl layout test-rtl
+	bash tests/run_signoff.sh signoff/processor.toml $(JOBS)
 	bash tests/run_signoff.sh $(CONFIG) $(JOBS)
 
 clean:

@@ -3,7 +3,7 @@ eff12: efficiency of a 12 mW 1 kHz sine on the low rail (stretch row efficiency_
 * The channel, the controller in d_cosim (attack 0, decay 20 ms), the shared rail
 * source and the 8 ohm load (benches/lib/testbed.sp); 1 kHz through 0.5 uF from a
 * balanced source; post script benches/thd.py (THD from harmonics 2 to 10 over the
-* last four whole cycles, output levels of each mode, efficiency).
+* last two whole cycles, output levels of each mode, efficiency).
 .include $ROOT/cells/processor.spice
 .include $ROOT/cells/poweramp.spice
 .include $ROOT/cells/channel.spice
@@ -26,8 +26,8 @@ Vsupm vrail vsup 0
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
-* power-up and 1 ms of settling, then four whole cycles on a 0.5 us grid
-tran 0.5u 5m 0.9m 0.5u uic
+* power-up and 1 ms of settling, then two whole cycles on a 0.5 us grid
+tran 0.5u 3m 0.9m 0.5u uic
 linearize v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
 let outp = v(outp)
 let outn = v(outn)
@@ -41,11 +41,10 @@ let dvddv = v(dvdd)
 let ivdd = -i(vdd)
 let idvdd = -i(vdvdd)
 let ivsup = i(vsupm)
+let reqhi = v(req_hi)
 set wr_singlescale
 set wr_vecnames
-wrdata tone.dat outp outn inp inn vsup selp_exp seln_exp vddv dvddv ivdd idvdd ivsup
-* the low rail must have held: REQ_HI never rose
-let reqmax = maximum(v(req_hi))
-echo "req_hi_max_v = $&reqmax"
+wrdata tone.dat outp outn inp inn vsup selp_exp seln_exp vddv dvddv ivdd idvdd ivsup reqhi
+* the rail condition (REQ_HI and VSUP) is checked by benches/thd.py --rail, which stops the run when it is broken
 .endc
 .end

@@ -11,6 +11,11 @@ noise: SNR referred to 1 Vrms output, from .noise over 20 Hz to 20 kHz (row snr)
 * gate at a time); benches/noise.py replaces their channel noise by
 * 4kT gds |Z|^2 integrated over the band, prints the raw and corrected totals, and
 * stops on a negative or NaN term of any other device.
+* This deck is the template of a command bench (benches/noise_cmd.py): the drawn processor
+* is extracted flat, one device a finger, with its own device names, so the script finds
+* the on gates' fingers in the netlist it simulates ($SIGNOFF_NETLIST) by their terminal
+* nets, writes their gds reads at @SWITCHES@ and the mux outputs' node names at @OUTS_P@
+* and @OUTS_N@, and runs ngspice on the result.
 .include $ROOT/cells/processor.spice
 .include $ROOT/cells/poweramp.spice
 .include $ROOT/cells/channel.spice
@@ -41,8 +46,8 @@ Vsel4 seln_clamp 0 0
 Vsel5 cm_sel 0 0
 Rload outp outn 8
 * drain-to-source injections across the three on gates (AC 0 until used)
-Ijp xch.xproc.v2n xch.xproc.xmuxp.outs DC 0 AC 0
-Ijn xch.xproc.v2p xch.xproc.xmuxn.outs DC 0 AC 0
+Ijp xch.xproc.v2n @OUTS_P@ DC 0 AC 0
+Ijn xch.xproc.v2p @OUTS_N@ DC 0 AC 0
 Ijr xch.xproc.vref_lin xch.ref DC 0 AC 0
 .control
 set num_threads=1
@@ -56,19 +61,9 @@ op
 let opp = v(outp)
 let opn = v(outn)
 echo "$&opp $&opn" > op.txt
-* the on devices of each gate and their gds at the operating point
-let g1 = @m.xch.xproc.xmuxp.xswl.xmns.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let g2 = @m.xch.xproc.xmuxp.xswl.xmps.msky130_fd_pr__pfet_g5v0d10v5[gds]
-let g3 = @m.xch.xproc.xmuxn.xswl.xmns.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let g4 = @m.xch.xproc.xmuxn.xswl.xmps.msky130_fd_pr__pfet_g5v0d10v5[gds]
-let g5 = @m.xch.xproc.xmux2.xswa.xmns.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let g6 = @m.xch.xproc.xmux2.xswa.xmps.msky130_fd_pr__pfet_g5v0d10v5[gds]
-echo "m.xch.xproc.xmuxp.xswl.xmns.msky130_fd_pr__nfet_g5v0d10v5 $&g1 zp.dat" > switches.txt
-echo "m.xch.xproc.xmuxp.xswl.xmps.msky130_fd_pr__pfet_g5v0d10v5 $&g2 zp.dat" >> switches.txt
-echo "m.xch.xproc.xmuxn.xswl.xmns.msky130_fd_pr__nfet_g5v0d10v5 $&g3 zn.dat" >> switches.txt
-echo "m.xch.xproc.xmuxn.xswl.xmps.msky130_fd_pr__pfet_g5v0d10v5 $&g4 zn.dat" >> switches.txt
-echo "m.xch.xproc.xmux2.xswa.xmns.msky130_fd_pr__nfet_g5v0d10v5 $&g5 zr.dat" >> switches.txt
-echo "m.xch.xproc.xmux2.xswa.xmps.msky130_fd_pr__pfet_g5v0d10v5 $&g6 zr.dat" >> switches.txt
+* the on devices of each gate (every finger of the drawn switches) and their gds at the
+* operating point: written here by benches/noise_cmd.py from the netlist it simulates
+* @SWITCHES@
 * transfer of a 1 A drain-to-source current in each gate to V(OUTP)-V(OUTN)
 alter vin ac=0
 alter ijp ac=1

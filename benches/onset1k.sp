@@ -12,15 +12,16 @@ onset1k: entry to expansion from the low rail, a full-scale burst at 1e3 Hz (R5)
 .include $ROOT/benches/lib/controller.sp
 .include $ROOT/benches/lib/testbed.sp
 * power-up (the bench starts with `uic`): VDD and VCM in 10 us, DVDD from 20 to 30 us,
-* RST_N at 40 us; the burst starts at 300 us
+* RST_N at 40 us; the burst starts at 150 us (the channel has settled by 100 us: bias, preamp and
+* amplifiers start within tens of us, the coupling capacitors start charged)
 Vdd vdd 0 PWL(0 0 10u {vdd})
 Vcm vcm 0 PWL(0 0 10u {vcm})
 Vdvdd dvdd 0 PWL(0 0 20u 0 30u {dvdd})
 Vrst rst_n 0 PWL(0 0 40u 0 41u {dvdd})
 * the burst (from t0): 2 whole cycles from t0, starting and ending at a zero crossing
 .param fb = 1e3
-.param t0 = 300u
-.param t1 = {300u + 2 / fb}
+.param t0 = 150u
+.param t1 = {150u + 2 / fb}
 Bsp sp 0 V = 0.65 * sin(2 * 3.14159265358979 * fb * (time - t0)) * (time > t0) * (time < t1)
 Bsn sn 0 V = -v(sp)
 * the coupling capacitors start charged to the pins' DC, VCM Rb / (Rb + Rf)
@@ -31,7 +32,7 @@ Vsupm vrail vsup 0
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi)
-tran 0.1u 2.35m 0 0.2u uic
+tran 0.1u 2.2m 0 0.2u uic
 linearize v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp)
 let outp = v(outp)
 let outn = v(outn)

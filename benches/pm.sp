@@ -17,8 +17,11 @@ pm: power amplifier loop gain and phase margin, each bridge state (R8, R9)
 * error when a measure finds nothing (a failed meas would keep an old value). Also printed:
 * ugf_mhz, lg3k_db, lg10k_db, the output voltage and current reached (vout_v, iout_ma), and the
 * forward gains at 10 Hz, INM to V1 (a1_dc_db) and V1 to OUT (a23_dc_db).
-* ib: the current the bias cell sinks from IB1 and IB2 (10 uA; check 9 and 11 uA with --at ib=...)
-.param ib=10u
+* Bias: the bias cell itself (cells/bias.spice) feeds IB1 and IB2, so each corner runs at the
+* constant-gm bias's own current (about 7.3 / 10.3 / 13.9 uA at slow / tt / fast). Each copy
+* has a bias cell of its own: one cell shared by the two copies couples them through its
+* outputs' capacitance and voids the double injection above a few MHz (a shared cell read a
+* phase crossing near 126 MHz). The unused outputs are left open, as IB8 is in the channel.
 .param st=1 vref=1.41 dvin=0
 .param vsup={st>3.5 ? vdd : vlow}
 .param vo={st==1 ? 0.2 : st==2 ? 0.7 : st==3 ? 1.2 : st==4 ? vdd-0.2 : 0.2}
@@ -28,10 +31,8 @@ VSUP vsup 0 {vsup}
 VREF ref 0 {vref}
 VTGT tgt 0 {vo}
 VOTH oth 0 {voth}
-IB1 ib1 0 {ib}
-IB2 ib2 0 {ib}
-IB3 ib3 0 {ib}
-IB4 ib4 0 {ib}
+XBIASV ib1 ib2 ncv3 ncv4 ncv5 ncv6 ncv7 ncv8 vdd 0 bias
+XBIASI ib3 ib4 nci3 nci4 nci5 nci6 nci7 nci8 vdd 0 bias
 * copy V: voltage injection (VINJ ac 1 in series between SUM and INM)
 VIN vin 0 {(5*vref-vo)/4 + dvin}
 RS vin in 5.05k

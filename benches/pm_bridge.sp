@@ -16,8 +16,11 @@ pm_bridge: loop gain of the two power amplifiers joined in the bridge, common an
 * The unloaded common mode of state 2 (both outputs idle at 0.7 V) is the case that catches a
 * loop climbing back over 0 dB at 8 to 13 MHz; its T is written to pmb_s2_cm.txt.
 .include $ROOT/cells/poweramp.spice
-* ib: the current the bias cell sinks from each IB pin (10 uA; check 9 and 11 uA with --at ib=...)
-.param ib=10u
+* Bias: bias cells (cells/bias.spice) feed the twelve IB pins, so each corner runs at the
+* constant-gm bias's own current (about 7.3 / 10.3 / 13.9 uA at slow / tt / fast). Each copy
+* (V, I, and the full-amplifier pair) has a bias cell of its own: one cell shared by the copies
+* couples them through its outputs' capacitance and voids the double injection above a few MHz.
+* The unused outputs are left open, as IB8 is in the channel.
 .param st=1 vref=1.41 dvp=0 dvn=0 sgn=1
 .param vsup={st>3.5 ? vdd : vlow}
 .param vop={st==1 ? 0.2 : st==2 ? 0.7 : st==3 ? 1.2 : st==4 ? vdd-0.2 : 0.2}
@@ -29,18 +32,9 @@ VTP tgp 0 {vop}
 VTN tgn 0 {von}
 VINP vinp 0 {(5*vref-vop)/4 + dvp}
 VINN vinn 0 {(5*vref-von)/4 + dvn}
-IB1 ib1 0 {ib}
-IB2 ib2 0 {ib}
-IB3 ib3 0 {ib}
-IB4 ib4 0 {ib}
-IB5 ib5 0 {ib}
-IB6 ib6 0 {ib}
-IB7 ib7 0 {ib}
-IB8 ib8 0 {ib}
-IB9 ib9 0 {ib}
-IB10 ib10 0 {ib}
-IB11 ib11 0 {ib}
-IB12 ib12 0 {ib}
+XBIASV ib1 ib2 ib3 ib4 ncv5 ncv6 ncv7 ncv8 vdd 0 bias
+XBIASI ib5 ib6 ib7 ib8 nci5 nci6 nci7 nci8 vdd 0 bias
+XBIASF ib9 ib10 ib11 ib12 ncf5 ncf6 ncf7 ncf8 vdd 0 bias
 * copy V
 RSP vinp inp 5.05k
 RSN vinn inn 5.05k

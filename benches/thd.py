@@ -11,13 +11,24 @@ run folder ($SIGNOFF_DIR, else the working directory) and prints figures as
   headroom_v    least distance of OUTP or OUTN from GND or VSUP in the window
   out_dc_*_v    output levels of each mode, from a fit of each output against u
   gain_ratio_*  expanded-to-linear gain of each amplifier (design 2.000, R1)
+  mode_departure_mv  (--modes) largest departure of either output from its steady
+                level of the mode it is in, within 20 us of each mode change, from the
+                raw time points in raw.dat (F4; design target 20 mV)
   efficiency_pct  output power over the power drawn from VDD, VSUP and DVDD, if the
                 deck wrote the supply currents
 
 Columns the deck must write (wr_vecnames, wr_singlescale): time, outp, outn, inp, inn,
-vsup; optional selp_exp, seln_exp, ivdd, ivsup, idvdd, vddv, dvddv.
+vsup, selp_exp, seln_exp, reqhi, vddv, dvddv; optional ivdd, ivsup, idvdd.
 Any missing column or non-finite value is an error (exit 1): no figure is guessed.
+
+The row's rail condition (--rail) is checked before any figure is printed; a broken
+condition stops the script (exit 1), so the bench fails rather than being judged:
+  low   REQ_HI low and no expansion select high over the whole written record, and
+        VSUP within 0.1 V of the low rail ($SIGNOFF_VLOW) over the analysed cycles
+  high  REQ_HI high over the whole written record, and VSUP within 0.1 V of VDD over
+        the analysed cycles
 """
+import os
 import argparse
 
 import numpy as np
@@ -29,6 +40,71 @@ def die(msg):
     _die("thd.py", msg)
 
 
+def check_rail(rail, c, sl):
+    """Stop (exit 1) when the row's rail condition is broken; print what was held."""
+    half = 0.5 * np.min(c["dvddv"][sl])
+    vs = c["vsup"][sl]
+    if rail == "low":
+        vlow = os.environ.get("SIGNOFF_VLOW")
+        if vlow is None:
+            die("SIGNOFF_VLOW is not set: the low rail's level is unknown")
+        vlow = float(vlow)
+        if np.max(c["reqhi"]) > half:
+            die(f"rail condition broken: REQ_HI rose to {np.max(c['reqhi']):.3g} V on a low-rail row")
+        sel = max(np.max(c["selp_exp"]), np.max(c["seln_exp"]))
+        if sel > half:
+            die(f"rail condition broken: an expansion select rose to {sel:.3g} V on a row without expansion")
+        if np.max(np.abs(vs - vlow)) > 0.1:
+            die(f"rail condition broken: VSUP left the low rail ({np.min(vs):.4g} to {np.max(vs):.4g} V)")
+        print(f"req_hi_max_v = {np.max(c['reqhi']):.4g}")
+    else:
+        if np.min(c["reqhi"]) < half:
+            die(f"rail condition broken: REQ_HI fell to {np.min(c['reqhi']):.3g} V on a high-rail row")
+        vdd = c["vddv"][sl]
+        if np.max(vdd - vs) > 0.1:
+            die(f"rail condition broken: VSUP fell {np.max(vdd - vs):.3g} V below VDD")
+        print(f"req_hi_min_v = {np.min(c['reqhi']):.4g}")
+    print(f"vsup_min_v = {np.min(vs):.5g}")
+    print(f"vsup_max_v = {np.max(vs):.5g}")
+
+
+def mode_departure(a, fits, t0, t1):
+    """Largest departure of either output from its steady level of the mode it is in,
+    through the mode changes (a review of the first cut, F4), from the raw time points
+    (raw.dat: the transient's own steps, not the linearized grid, so a spike shorter than
+    the grid step is not missed). The steady level of each mode is the fit of that output
+    against u over the settled samples of the analysed cycles: linear and expanded halves
+    a + b u, a clamped half its mean. Each sample within 20 us of a change of the select
+    lines is compared with the level of the mode that the select lines give at that time.
+    Prints mode_departure_mv (worst of both outputs) and the worst of each output."""
+    r = load("thd.py", a.raw, ("time", "outp", "outn", "inp", "inn", "selp_exp", "seln_exp"))
+    keep = (r["time"] >= t0) & (r["time"] <= t1)
+    t = r["time"][keep]
+    if len(t) < 100:
+        die(f"{a.raw}: too few raw points in the analysed cycles")
+    u = (r["inp"][keep] - r["inn"][keep]) / 2.0
+    half_p = 0.5 * np.max(r["selp_exp"][keep])
+    half_n = 0.5 * np.max(r["seln_exp"][keep])
+    mode = np.where(r["selp_exp"][keep] > half_p, 1, np.where(r["seln_exp"][keep] > half_n, -1, 0))
+    change = np.flatnonzero(np.diff(mode) != 0)
+    if len(change) == 0:
+        die(f"{a.raw}: no mode change in the analysed cycles")
+    near = np.zeros(len(t), dtype=bool)
+    for i in change:
+        near |= np.abs(t - t[i]) <= 20e-6
+    (bp_l, ap_l), (bn_l, an_l), _, _ = fits["lin"]
+    (bp_e, ap_e), _, _, on_clamp = fits["expp"]
+    _, (bn_e, an_e), op_clamp, _ = fits["expn"]
+    level_p = np.where(mode == 0, ap_l + bp_l * u, np.where(mode == 1, ap_e + bp_e * u, op_clamp))
+    level_n = np.where(mode == 0, an_l + bn_l * u, np.where(mode == -1, an_e + bn_e * u, on_clamp))
+    dp = np.max(np.abs(r["outp"][keep] - level_p)[near]) * 1e3
+    dn = np.max(np.abs(r["outn"][keep] - level_n)[near]) * 1e3
+    print(f"mode_changes = {len(change)}")
+    print(f"departure_outp_mv = {dp:.4g}")
+    print(f"departure_outn_mv = {dn:.4g}")
+    print(f"mode_departure_mv = {max(dp, dn):.4g}")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--f", type=float, default=1000.0, help="tone frequency, Hz")
@@ -36,9 +112,14 @@ def main():
     ap.add_argument("--file", default="tone.dat")
     ap.add_argument("--rload", type=float, default=8.0)
     ap.add_argument("--modes", action="store_true", help="fit each mode (expanded benches)")
+    ap.add_argument("--raw", default="raw.dat",
+                    help="the transient's raw points (--modes): time, outp, outn, inp, inn, selp_exp, seln_exp")
+    ap.add_argument("--rail", choices=("low", "high"), required=True,
+                    help="the row's rail condition: low rail without expansion, or high rail held")
     a = ap.parse_args()
 
-    c = load("thd.py", a.file, ("time", "outp", "outn", "inp", "inn", "vsup"))
+    c = load("thd.py", a.file, ("time", "outp", "outn", "inp", "inn", "vsup", "selp_exp",
+                                "seln_exp", "reqhi", "vddv", "dvddv"))
     t = c["time"]
     dt = np.median(np.diff(t))
     period = 1.0 / a.f
@@ -49,6 +130,7 @@ def main():
     if len(t) < n:
         die(f"only {len(t)} points, {n} needed for {a.cycles} cycles")
     sl = slice(len(t) - n, len(t))
+    check_rail(a.rail, c, sl)
     vd = c["outp"][sl] - c["outn"][sl]
 
     spec = np.fft.rfft(vd) / n * 2.0
@@ -105,6 +187,7 @@ def main():
         print(f"outp_clamp_v = {op_clamp:.5g}")
         print(f"gain_ratio_p = {bp_e / bp_l:.5g}")
         print(f"gain_ratio_n = {bn_e / bn_l:.5g}")
+        mode_departure(a, fits, t[sl][0], t[sl][-1])
     else:
         bp, ap_ = np.polyfit(u, op, 1)
         bn, an = np.polyfit(u, on, 1)

@@ -3,7 +3,7 @@ thd80: THD at 1 kHz, 80 mW into 8 ohm, expanded on the high rail (row thd_80mw)
 * The channel, the controller in d_cosim (attack 0, decay 20 ms), the shared rail
 * source and the 8 ohm load (benches/lib/testbed.sp); 1 kHz through 0.5 uF from a
 * balanced source; post script benches/thd.py (THD from harmonics 2 to 10 over the
-* last four whole cycles, output levels of each mode, efficiency).
+* last two whole cycles, output levels of each mode, efficiency).
 .include $ROOT/cells/processor.spice
 .include $ROOT/cells/poweramp.spice
 .include $ROOT/cells/channel.spice
@@ -26,8 +26,8 @@ Vsupm vrail vsup 0
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
-* power-up and 1 ms of settling, then four whole cycles on a 0.5 us grid
-tran 0.5u 5m 0.9m 0.5u uic
+* power-up and 1 ms of settling, then two whole cycles on a 0.5 us grid
+tran 0.5u 3m 0.9m 0.5u uic
 linearize v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
 let outp = v(outp)
 let outn = v(outn)
@@ -41,11 +41,20 @@ let dvddv = v(dvdd)
 let ivdd = -i(vdd)
 let idvdd = -i(vdvdd)
 let ivsup = i(vsupm)
+let reqhi = v(req_hi)
 set wr_singlescale
 set wr_vecnames
-wrdata tone.dat outp outn inp inn vsup selp_exp seln_exp vddv dvddv ivdd idvdd ivsup
-* the high rail must be held in the window: REQ_HI never fell
-let reqmin = minimum(v(req_hi))
-echo "req_hi_min_v = $&reqmin"
+wrdata tone.dat outp outn inp inn vsup selp_exp seln_exp vddv dvddv ivdd idvdd ivsup reqhi
+* the transient's own time points around the mode changes (benches/thd.py, mode_departure_mv):
+* the linearized grid could step over a spike shorter than 0.5 us
+setplot tran1
+let outp = v(outp)
+let outn = v(outn)
+let inp = v(inp)
+let inn = v(inn)
+let selp_exp = v(selp_exp)
+let seln_exp = v(seln_exp)
+wrdata raw.dat outp outn inp inn selp_exp seln_exp
+* the rail condition (REQ_HI and VSUP) is checked by benches/thd.py --rail, which stops the run when it is broken
 .endc
 .end

@@ -5,7 +5,8 @@
 * gives the hysteresis, h = 2 n Vt ln(alpha) with the pair in weak inversion, where
 * alpha = (W/L)cross / (W/L)diode. A mirror stage gives a rail-to-rail node at VDD,
 * one inverter on VDD, the last inverter on DVDD (down-shift: gate swing 0..VDD).
-* IB: the bias cell sinks 10 uA from this pin; MPB closes it as a PMOS diode from VDD.
+* IB: the constant-gm bias cell sinks about 10 uA from this pin at tt (7.3 uA at slow, 13.9 uA at
+* fast); MPB closes it as a PMOS diode from VDD. Currents below are at 10 uA.
 * Static current from VDD: 10 (IB diode) + 14 (tail) + up to 5.6 (mirror stage) uA.
 *
 .subckt comparator IN TH OUT IB VDD DVDD GND

@@ -79,13 +79,13 @@ XMNI1 N1 A GND GND sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.5
 XMPI1 N1 A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * NMOS gate driver G = A: N 12, P 2 x 15 (0.5 um): aimed at about 1.5 ns into the 350 um gate (~0.7 pF, estimated)
 XMNG G N1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPG G N1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=15 L=0.5 m=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMPG G N1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=15 L=0.5 m=2 mult=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * pre-driver for GB: N 6, P 15 (0.5 um), a fan-out of about 4 into the GB driver
 XMNI2 N2 N1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPI2 N2 N1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * PMOS gate driver GB = not A: N 2 x 12, P 3 x 20 (0.5 um; the kit's bins stop at 20 um here): aimed at about 1.5 ns into the 1050 um gate (~2 pF, estimated)
-XMNGB GB N2 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPGB GB N2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNGB GB N2 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 m=2 mult=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPGB GB N2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 m=3 mult=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * F = not GB, skewed high-trip (weak N 0.42/1, P 4/0.5): F falls only once GB is near
 * VDD, i.e. after the PMOS is off for any signal up to 2.5 V
 XMNF F GB GND GND sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -93,7 +93,7 @@ XMPF F GB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58
 * the gate: N 350/0.5 carries the low end (0.8 V: 1.2 V of overdrive at slow), P 1050/0.5
 * as 3 x 350 (3x for mobility; the kit's bins stop near 1 mm) the high end; together <= 50 ohm with flat-ish middle at slow
 XMNS OUT G IN GND sky130_fd_pr__nfet_g5v0d10v5 W=350 L=0.5 ad=101.5 as=101.5 pd=700.58 ps=700.58
-XMPS OUT GB IN WELL sky130_fd_pr__pfet_g5v0d10v5 W=350 L=0.5 m=3 ad=101.5 as=101.5 pd=700.58 ps=700.58
+XMPS OUT GB IN WELL sky130_fd_pr__pfet_g5v0d10v5 W=350 L=0.5 m=3 mult=3 ad=101.5 as=101.5 pd=700.58 ps=700.58
 * well to IN while on (gate GB): 2/0.5, carries only the well's junction charge
 XMPW1 WELL GB IN WELL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * well to VDD while off (gate G): 2/0.5 in its own VDD well, so its p+ never forward-biases

@@ -10,7 +10,9 @@
 * Compensation: nested Miller, outer CM1 (MIM, 8.9 pF) from OUT to V1 through RZ (5 kohm) with
 *   CZ (4.5 pF) across it; the inner Miller capacitors are the gate-drain capacitances of MP
 *   and MN.
-* IB1, IB2: the bias cell sinks 10 uA from each; closed here by PMOS diodes from VDD.
+* IB1, IB2: the constant-gm bias cell sinks about 10 uA from each at tt (7.3 uA at slow, 13.9 uA at fast,
+*   bench bias_start); closed here by PMOS diodes from VDD. Every current below scales with it; the
+*   figures beside the devices are at 10 uA. Sized at the slow corner's current: the VCP drop (below).
 * Noise (pa_noise, closed loop gain 4, 20 Hz..20 kHz at OUT): the kit's flicker noise of the 5 V
 *   devices dominates; a current source's drain flicker noise falls as 1/L^2 at a given current, so
 *   the folding sinks are L = 8 and the loads L = 4, and the input pair is 280 um wide (gate
@@ -32,7 +34,7 @@ XMB2E VNT IB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*
 XMNT VNT VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ stage-2 tail reference diode, 10 uA at 0.25 uA/um
 * NMOS reference diode: unit W=15 L=8 m=2 at 0.33 uA/um; the folding sinks and the VCP sink are m x this unit
 * (L = 8: flicker noise of the folding sinks, see the header; 1 uA/um^2 of gate keeps Vdsat near 0.24 V at tt)
-XMNR VN1 VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=2 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} $ 10 uA reference diode (L = 8 to match the folding sinks)
+XMNR VN1 VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=2 mult=2 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} $ 10 uA reference diode (L = 8 to match the folding sinks)
 * VCN = Vgs + 10 uA x 55 kohm: the folding nodes sit about 0.39 V above GND at tt (0.35 V at ff 85 C,
 * 0.25 V at ss with IB 6 uA), so the L = 8 folding sinks stay saturated (pa_noise sat_sink_mv >= 117 mV
 * at tt, ss, ff, ss with 6 uA and ff with 16 uA) and the NMOS cascodes keep >= 0.22 V over Vdsat (sat_ncas_mv)
@@ -48,56 +50,67 @@ XRCN8 NCG NCH GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN li
 XRCN9 NCH NCI GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 9/11
 XRCN10 NCI NCJ GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 10/11
 XRCN11 NCJ NC1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 11/11
-* VCP = VDD - Vsg - 10 uA x 110 kohm for the PMOS cascodes: the loads keep about 1.1 V and the
-* cascodes' Vsd stays near 0.6 V at ss -40 C, where the kit's impact-ionisation current (isub, strong at
-* -40 C) no longer loads V1
+* VCP = VDD - Vsg - IB x 150 kohm for the PMOS cascodes, sized at the slow corner's bias current
+* (7.3 uA from the constant-gm bias: a 1.1 V drop there): the loads keep about 1.1 V and the cascodes'
+* Vsd stays near 0.6 V at ss -40 C, where the kit's impact-ionisation current (isub, strong at -40 C)
+* no longer loads V1. With 110 kohm (sized for a flat 10 uA) the drop at slow was 0.8 V, the cascodes'
+* isub lowered stage 1's gain and the expanded-to-linear gain ratio read 2.0033 at slow (modes; 2.0012
+* with 150 kohm). At fast (13.9 uA, low R) the drop is about 1.9 V and VCP about 0.8 V.
 XMPC0 NP1 NP1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ replica of the PMOS loads at 10 uA (L = 4 as the loads; loads run 0.75 uA/um)
-XRCP1 NP1 NPX1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 1/22
-XRCP2 NPX1 NPX2 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 2/22
-XRCP3 NPX2 NPX3 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 3/22
-XRCP4 NPX3 NPX4 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 4/22
-XRCP5 NPX4 NPX5 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 5/22
-XRCP6 NPX5 NPX6 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 6/22
-XRCP7 NPX6 NPX7 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 7/22
-XRCP8 NPX7 NPX8 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 8/22
-XRCP9 NPX8 NPX9 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 9/22
-XRCP10 NPX9 NPX10 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 10/22
-XRCP11 NPX10 NPX11 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 11/22
-XRCP12 NPX11 NPX12 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 12/22
-XRCP13 NPX12 NPX13 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 13/22
-XRCP14 NPX13 NPX14 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 14/22
-XRCP15 NPX14 NPX15 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 15/22
-XRCP16 NPX15 NPX16 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 16/22
-XRCP17 NPX16 NPX17 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 17/22
-XRCP18 NPX17 NPX18 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 18/22
-XRCP19 NPX18 NPX19 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 19/22
-XRCP20 NPX19 NPX20 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 20/22
-XRCP21 NPX20 NPX21 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 21/22
-XRCP22 NPX21 VCP GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 22/22
-XMNS1 VCP VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=2 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} $ 10 uA sink of the VCP branch (unit of VN1)
+XRCP1 NP1 NPX1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 1/30
+XRCP2 NPX1 NPX2 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 2/30
+XRCP3 NPX2 NPX3 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 3/30
+XRCP4 NPX3 NPX4 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 4/30
+XRCP5 NPX4 NPX5 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 5/30
+XRCP6 NPX5 NPX6 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 6/30
+XRCP7 NPX6 NPX7 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 7/30
+XRCP8 NPX7 NPX8 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 8/30
+XRCP9 NPX8 NPX9 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 9/30
+XRCP10 NPX9 NPX10 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 10/30
+XRCP11 NPX10 NPX11 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 11/30
+XRCP12 NPX11 NPX12 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 12/30
+XRCP13 NPX12 NPX13 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 13/30
+XRCP14 NPX13 NPX14 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 14/30
+XRCP15 NPX14 NPX15 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 15/30
+XRCP16 NPX15 NPX16 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 16/30
+XRCP17 NPX16 NPX17 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 17/30
+XRCP18 NPX17 NPX18 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 18/30
+XRCP19 NPX18 NPX19 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 19/30
+XRCP20 NPX19 NPX20 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 20/30
+XRCP21 NPX20 NPX21 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 21/30
+XRCP22 NPX21 NPX22 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 22/30
+XRCP23 NPX22 NPX23 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 23/30
+XRCP24 NPX23 NPX24 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 24/30
+XRCP25 NPX24 NPX25 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 25/30
+XRCP26 NPX25 NPX26 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 26/30
+XRCP27 NPX26 NPX27 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 27/30
+XRCP28 NPX27 NPX28 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 28/30
+XRCP29 NPX28 NPX29 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 29/30
+XRCP30 NPX29 VCP GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 30/30
+XMNS1 VCP VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=2 mult=2 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} $ 10 uA sink of the VCP branch (unit of VN1)
 
 *** stage 1 (VDD): PMOS-input folded cascode ***
 * tail: 6 x the IB1 diode = 60 uA; L = 1 for output resistance
-XMT TL IB1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 m=6 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ tail 60 uA
+XMT TL IB1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 m=6 mult=6 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ tail 60 uA
 * input pair: 280 um / 1 um each at 30 uA (0.11 uA/um, weak inversion): gate flicker noise 1/(W L), 7.6 uV of
 * pa_ota's 16 uV each (pa_noise tt); 400 um was quieter (14.9 uV) but its gate capacitance (0.5 pF, a pole
 * with Rf || (Rsrc + Ri)) and gm cost 4 deg of phase margin at ff with IB 16 uA (pm 44.4 deg, state 3).
 * VDD 3.0 - 1.41 - Vsg leaves 0.39 V for the tail at ss -40 C (R4, pa_dc headroom_v); separate
 * wells, body = source
-XM1A FA INM TL TL sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 m=14 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ input, INM side, gm 0.58 mS at ss, 0.52 mS at tt (pa_noise)
-XM1B FB INP TL TL sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 m=14 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ input, INP side
+XM1A FA INM TL TL sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 m=14 mult=14 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ input, INM side, gm 0.58 mS at ss, 0.52 mS at tt (pa_noise)
+XM1B FB INP TL TL sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 m=14 mult=14 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ input, INP side
 * folding sinks: 4.5 x reference = 45 uA (30 uA of the pair + 15 uA of the cascode branch); L = 8 for
 * flicker noise (7.9 uV each at OUT, was 28.8 uV at W=90 L=2); W = 135 (not 180) keeps the folding node's
 * capacitance and the phase margin (1 to 2 deg at ff)
-XMFA FA VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=9 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} $ folding sink A, 45 uA
-XMFB FB VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=9 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} $ folding sink B, 45 uA
+XMFA FA VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=9 mult=9 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} $ folding sink A, 45 uA
+XMFB FB VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=9 mult=9 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} $ folding sink B, 45 uA
 * NMOS cascodes, W=40 L=2 at 15 uA (L = 2 for gm ro)
 XMCA OA VCN FA GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ cascode A, 15 uA
 XMCB V1 VCN FB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ cascode B, 15 uA
 * PMOS cascoded load mirror (low-voltage): loads W=10 L=4 m=2 at 15 uA (L = 4 for flicker noise: 3.6 uV
 * each at OUT, was 6.7 uV at L = 2; L = 6 would cost the mirror pole more phase), cascodes W=40 L=2
-XMLA PA OA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 m=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ load A (mirror input), 15 uA
-XMLB PB OA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 m=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ load B (mirror output), 15 uA
+XMLA PA OA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 m=2 mult=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ load A (mirror input), 15 uA
+XMLB PB OA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 m=2 mult=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ load B (mirror output), 15 uA
 XMPCA OA VCP PA VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS cascode A
 XMPCB V1 VCP PB VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS cascode B; V1 = stage-1 output
 
@@ -111,27 +124,27 @@ XMPCB V1 VCP PB VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.
 * and low enough for the pairs' drains (0.25 V up at ss -40 C, VSUP 1.4 V, idle).
 XMR2 VR2 VR2 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 ad={5*0.29} as={5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)} $ VR2 replica, 10 uA (2 uA/um, 10 x the pair's density)
 * tails: 4 x the reference diode VNT (W=40 L=1 at 10 uA) = 40 uA each, 0.25 uA/um (weak inversion)
-XM2TA TA VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ tail of pair A, 40 uA
-XM2TB TB VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ tail of pair B, 40 uA
+XM2TA TA VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 mult=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ tail of pair A, 40 uA
+XM2TB TB VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 mult=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ tail of pair B, 40 uA
 * pair A: M2A1 (VR2, W=40) feeds the A path, M2A2 (V1, W=160) dumps to VSUP; about 7 / 33 uA idle (0.2 uA/um)
 XM2A1 DA VR2 TA GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair A, path side (1/4 width)
-XM2A2 VSUP V1 TA GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair A, dump side
+XM2A2 VSUP V1 TA GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 mult=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair A, dump side
 * pair B: M2B1 (V1, W=40) feeds the B path, M2B2 (VR2, W=160) dumps to VSUP
 XM2B1 DB V1 TB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair B, path side (1/4 width)
-XM2B2 VSUP VR2 TB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair B, dump side
+XM2B2 VSUP VR2 TB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 mult=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair B, dump side
 * PMOS diodes on VSUP, L=1 (L = 0.5 lowers Vsg but its channel-length modulation at VSUP 3.3 V doubles
 * the high-rail quiescent current, pa_dc). DA: W=240 (0.03 uA/um at idle: low Vsg keeps pair A's drain
 * up at ss, -40 C, 1.4 V). DB: W=50, see the B path.
-XMDA DA DA VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=6 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ diode of the A path, 7 uA idle, 40 uA max
-XMDB DB DB VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=25 L=1 m=2 ad={25*0.29} as={25*0.29} pd={2*(25+0.29)} ps={2*(25+0.29)} $ diode of the B path, 7 uA idle, 40 uA max; W=50 (not 240): the DB pole, see the B path
+XMDA DA DA VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=6 mult=6 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ diode of the A path, 7 uA idle, 40 uA max
+XMDB DB DB VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=25 L=1 m=2 mult=2 ad={25*0.29} as={25*0.29} pd={2*(25+0.29)} ps={2*(25+0.29)} $ diode of the B path, 7 uA idle, 40 uA max; W=50 (not 240): the DB pole, see the B path
 * A path: 1:2 into the NMOS diode DN (W=120 L=1, 14 uA idle), then 1:6.25 sink at A (W=750 L=1: 0.67 uA/um
 * at 500 uA, Vdsat <= 0.08 V at ss, pa_drive msa_vdsat_v). Same gain DA -> A as 1:1 then 1:12.5, but DN
 * carries twice the current into half the gate area: its pole (was near 5 MHz, 7 uA into MSA's 1500 um^2)
 * moves up about 4 x, which lifted the gain margin with OUT at 1.2 V on the low rail (pm state 3) from
 * 5.5 to 8.9 dB and the phase margin in the heavy states (pm state 4 at fast 49 -> 53 deg).
-XMAO DN DA VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=12 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ 1:2 of DA, 14 uA into DN (faster DN pole)
-XMDN DN DN GND GND sky130_fd_pr__nfet_g5v0d10v5 W=30 L=1 m=4 ad={30*0.29} as={30*0.29} pd={2*(30+0.29)} ps={2*(30+0.29)} $ NMOS diode of the A path
-XMSA A DN GND GND sky130_fd_pr__nfet_g5v0d10v5 W=30 L=1 m=25 ad={30*0.29} as={30*0.29} pd={2*(30+0.29)} ps={2*(30+0.29)} $ A pull-down 1:6.25 of DN, about 90 uA idle, 500 uA max
+XMAO DN DA VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=12 mult=12 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ 1:2 of DA, 14 uA into DN (faster DN pole)
+XMDN DN DN GND GND sky130_fd_pr__nfet_g5v0d10v5 W=30 L=1 m=4 mult=4 ad={30*0.29} as={30*0.29} pd={2*(30+0.29)} ps={2*(30+0.29)} $ NMOS diode of the A path
+XMSA A DN GND GND sky130_fd_pr__nfet_g5v0d10v5 W=30 L=1 m=25 mult=25 ad={30*0.29} as={30*0.29} pd={2*(30+0.29)} ps={2*(30+0.29)} $ A pull-down 1:6.25 of DN, about 90 uA idle, 500 uA max
 * B path: 1:10 source into B. DB diode W=50 and MSB W=500 (was 240 and 2400): in weak inversion the
 * transconductance from V1 to B's current (pair gm x 10 = 65 uA / n UT) does not depend on W, but DB's
 * gate area is a fifth, so its pole (was near 4 MHz) moves up about 5 x. That pole set the unloaded loop's
@@ -140,7 +153,7 @@ XMSA A DN GND GND sky130_fd_pr__nfet_g5v0d10v5 W=30 L=1 m=25 ad={30*0.29} as={30
 * is lowered to 120 uA (below); with the 160 uA limiter the sink drive there fell to 39 mA at W=45
 * (pa_drive), and W=45 with 11 uA of bias left stage 2 saturated with OUT at 0.2 V sinking 125 mA at
 * slow (pm state 1: loop gain at 3 kHz 30 dB; 49 dB at W=50). W=60 left 5.9 dB of gain margin.
-XMSB B DB VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=25 L=1 m=20 ad={25*0.29} as={25*0.29} pd={2*(25+0.29)} ps={2*(25+0.29)} $ B pull-up 1:10 of DB, about 65 uA idle, 400 uA max (0.8 uA/um)
+XMSB B DB VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=25 L=1 m=20 mult=20 ad={25*0.29} as={25*0.29} pd={2*(25+0.29)} ps={2*(25+0.29)} $ B pull-up 1:10 of DB, about 65 uA idle, 400 uA max (0.8 uA/um)
 * limiter replica: VBN = Vgs(10 uA, W=10 L=1)
 XMRN VBN VBN GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ VBN replica diode, 10 uA
 * A load (MP's quiescent mirror): MPB1 (gate A) drains into the NMOS diode X, so its Vsd is
@@ -149,25 +162,25 @@ XMRN VBN VBN GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0
 * tt). Its current comes back into A through MXO (1:1, limited to 60 uA, about 2 x idle, by MXL =
 * 6 x the VBN replica), the PMOS diode Z and MZO (1:3.33): A sees a diode of about 90 uA that
 * cannot source more than 200 uA, so the 500 uA sink pulls A to 0.1 V.
-XMPB1 X A VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 m=116 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ MP mirror, 1:33 of MP (ratio set for 2.2 mA at tt, low rail)
-XMX X X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ diode X, about 60 uA idle (MPB1's current)
-XMXO XQ X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ copy of MPB1's current, 1:1
-XMXL Z VBN XQ GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=6 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ copy limiter, 60 uA (6 x the VBN replica)
-XMZ Z Z VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=3 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS diode Z, about 27 uA idle
-XMZO A Z VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=10 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ A pull-up, about 90 uA idle, 200 uA max
+XMPB1 X A VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 m=116 mult=116 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ MP mirror, 1:33 of MP (ratio set for 2.2 mA at tt, low rail)
+XMX X X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=2 mult=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ diode X, about 60 uA idle (MPB1's current)
+XMXO XQ X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=2 mult=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ copy of MPB1's current, 1:1
+XMXL Z VBN XQ GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=6 mult=6 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ copy limiter, 60 uA (6 x the VBN replica)
+XMZ Z Z VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=3 mult=3 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS diode Z, about 27 uA idle
+XMZO A Z VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=1 m=10 mult=10 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ A pull-up, about 90 uA idle, 200 uA max
 * B load: diode MNB1 (gate B) limited by MNB2 (12 x replica: 120 uA, about 1.85 x idle). With the narrow
 * DB diode (B path) the 160 uA limit needed so much DB current at ss -40 C, 1.4 V that pair B's drain ran
 * out of room: OUT at 0.2 V sinking 125 mA left stage 2 saturated (pm state 1 at slow: loop gain at
 * 3 kHz 39 dB); at 120 uA it is 49 dB and the sink drive there about 150 mA (pa_drive; was 185). MNB2's
 * drop at idle is larger with the lower limit, so MNB1 is 720 um (was 640) for the same quiescent current.
-XMNB1 BP B GND GND sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 m=36 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ MN mirror diode, 1:11.1 of MN (ratio set for 2.2 mA at tt, pa_dc)
-XMNB2 B VBN BP GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=12 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ B limiter, 120 uA
+XMNB1 BP B GND GND sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 m=36 mult=36 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ MN mirror diode, 1:11.1 of MN (ratio set for 2.2 mA at tt, pa_dc)
+XMNB2 B VBN BP GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=12 mult=12 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ B limiter, 120 uA
 
 *** stage 3 (VSUP): output devices, unit arrays of W=20 L=0.5 ***
 * MP: 3800 units = 76 mm; kit at ss -40 C, gate 0.1 V, Vsd 0.2 V: 1.71 mA/mm -> 130 mA (R8)
-XMP OUT A VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 m=3800 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ output PMOS, 76 mm
+XMP OUT A VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=20 L=0.5 m=3800 mult=3800 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ output PMOS, 76 mm
 * MN: 400 units = 8 mm; kit at ss -40 C, gate 1.3 V, Vds 0.2 V: 18.4 mA/mm -> 147 mA (R8)
-XMN OUT B GND GND sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 m=400 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ output NMOS, 8 mm
+XMN OUT B GND GND sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 m=400 mult=400 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ output NMOS, 8 mm
 
 *** compensation ***
 * outer Miller capacitor (2 fF/um2) with a nulling resistor: sets the dominant pole at V1

@@ -16,7 +16,8 @@
 * through slow injectors driven by an integrator of the pair's current imbalance (slow path:
 * at DC the CM error is the pair's own offset); an anti-latch (current comparator on the
 * CMFB) frees the amplifier from the both-outputs-high state.
-* IB: the bias cell sinks 10 uA from this pin; MPB closes it as a PMOS diode from VDD
+* IB: the constant-gm bias cell sinks about 10 uA from this pin at tt (7.3 uA at slow, 13.9 uA at fast,
+* bench bias_start); MPB closes it as a PMOS diode from VDD
 * and every PMOS current source mirrors it (unit: W/L = 40/4 um at 10 uA; at 10/1 the units'
 * mismatch moved the CMFB's balance by microamps: 21 mV of CM error sigma in pre_ac, 5 samples).
 *
@@ -64,7 +65,7 @@ XMNBN vbn  vbn GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8
 
 *** input stage: PMOS pair, 40 uA a side, cascoded on both sides (loop DC gain >= 80 dB
 *** into the channel's loads, which hold the output stage's gain near 15 dB)
-XMPT  tail IB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 m=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail 8 units = 80 uA; pair headroom 0.61 V at ss -40 C 3.0 V (pre_ac, slow)
+XMPT  tail IB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 m=8 mult=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ tail 8 units = 80 uA; pair headroom 0.61 V at ss -40 C 3.0 V (pre_ac, slow)
 * pair: 16 separate 200/2 fingers a side (common centroid later): 6400 um2 a side for 1/f noise
 * (at 3200 um2 the pair gave 65 % of the op-amp's flicker power, 11.3 nV/rtHz at 1 kHz, pre_noise tt),
 * W/L 1600 a side for gm/Id near weak inversion (white noise); body on its own source (R4 headroom).
@@ -152,14 +153,14 @@ XMR3  r3   r3  GND GND sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=2 ad=2.18 as=2.18 pd
 XMXA  XPA  IB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=104 l=16 ad=30.2 as=30.2 pd=208.6 ps=208.6 $ about 6 uA into the floating pair A; L 16: XPA moves 1.8x YA, so its gds loads YA (L 8 -> 16 gave 0.2 dB of loop gain at ff)
 XMCPA YA   vb1 XPA XPA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ floating PMOS A, as MR2: shares the 6 uA of MXA with MCNA
 XMCNA XPA  vb2 YA  GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ floating NMOS A, as MR4
-XMP2A V1P  XPA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ output PMOS A, 5 units (10 x MR1): about 100 uA with the bench's DC load, 300 uA peak source
-XMN2A V1P  YA  GND GND sky130_fd_pr__nfet_g5v0d10v5 w=15 l=2 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ output NMOS A, 6 x MR3: about 40 uA in the bench, 200 uA peak sink; L 2 lifts YA (Vgs) so the NMOS cascode stays saturated at ff
+XMP2A V1P  XPA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=5 mult=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ output PMOS A, 5 units (10 x MR1): about 100 uA with the bench's DC load, 300 uA peak source
+XMN2A V1P  YA  GND GND sky130_fd_pr__nfet_g5v0d10v5 w=15 l=2 m=3 mult=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ output NMOS A, 6 x MR3: about 40 uA in the bench, 200 uA peak sink; L 2 lifts YA (Vgs) so the NMOS cascode stays saturated at ff
 * side B (drives V1N)
 XMXB  XPB  IB  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=104 l=16 ad=30.2 as=30.2 pd=208.6 ps=208.6 $ about 6 uA into the floating pair B; L 16 as MXA
 XMCPB YB   vb1 XPB XPB sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ floating PMOS B, as MR2
 XMCNB XPB  vb2 YB  GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ floating NMOS B, as MR4
-XMP2B V1N  XPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ output PMOS B, 5 units
-XMN2B V1N  YB  GND GND sky130_fd_pr__nfet_g5v0d10v5 w=15 l=2 m=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ output NMOS B, 6 x MR3
+XMP2B V1N  XPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 m=5 mult=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ output PMOS B, 5 units
+XMN2B V1N  YB  GND GND sky130_fd_pr__nfet_g5v0d10v5 w=15 l=2 m=3 mult=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ output NMOS B, 6 x MR3
 
 *** Miller compensation: 4 x 40x40 um MIM (about 12.8 pF) + 1 k zero resistor a side
 XRZA  V1P  cca1 GND sky130_fd_pr__res_high_po w=2 l=4.92 $ 1 k zero resistor A (about 1/gm of the output stage)

@@ -8,7 +8,7 @@ config=${1:-signoff/rebrail.toml}
 jobs=${2:-$(nproc)}
 mkdir -p build
 signoff lock || { echo "run_signoff: signoff lock failed"; exit 1; }
-log=build/signoff-run.log
+log=build/signoff-run-$(basename "$config" .toml).log
 signoff run "$config" -j "$jobs" 2>&1 | tee "$log"
 rc=${PIPESTATUS[0]}
 echo

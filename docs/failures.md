@@ -301,3 +301,46 @@ that were tried and not kept are listed with the failure they belong to.
   in turn with a small tone and fits each output over a whole cycle: 2.0001 / 2.0009 /
   2.0003 at tt / slow / fast. thd80 still prints its fitted ratio, judged by no row.
   Run: modes, every corner.
+
+## Review of the first cut (corners and mismatch on the constant-gm bias)
+
+- **Constant-gm bias spread -40 / +62 % (first cut, strong inversion).** Failed: a beta
+  multiplier in strong inversion gives I = 2 / (k'n (W/L) RS^2) (1 - 1/sqrt(K))^2, which goes
+  as 1/(mobility RS^2): 6.0 / 10.1 / 16.3 uA at slow / tt / fast, and the amplifiers starved at
+  slow (thd_10mw 0.060 to 0.070 %). Cause: mobility rises and res_high_po rises when cold, both
+  lowering the current. Fix: the same beta multiplier with M1 and M2 in weak inversion (W/L 200 at
+  10 uA, K = 8): I = n UT ln(8) / RS goes as T / RS, 7.26 / 10.29 / 13.87 uA (bias_start; an
+  exploration deck, not kept, gave 0.70 / 1.35 of tt for W/L 100 to 400 alike). Outputs at L = 2
+  (an output at 2 V drain carries 2 % more than the 0.7 V diode; 7 % at L = 1).
+- **Expanded-to-linear gain ratio 2.0033 at slow on the constant-gm bias** (modes, slow; own row
+  2.000 +/- 0.1 %). Cause: the PMOS cascodes' gate VCP sits IB x 110 kohm below a replica; at
+  slow's 7.3 uA the drop was 0.8 V instead of 1.1 V, the cascodes' Vsd rose and their
+  impact-ionisation current at -40 C loaded V1 (stage-1 gain 70 to 77 dB at slow instead of 72 to
+  84). Found by trying the bias outputs 1.4 x larger for the amplifiers (2.0008), for stage 1
+  only (2.0011, but that starved the folding cascodes) and for stage 2 only (2.0015); tail and
+  folding sinks 1.33 x together did nothing (2.0034). Fix: VCP chain 150 kohm (30 units), sized
+  at slow's current: 2.0012 at slow; thd_10mw at slow 0.044 -> 0.035 %.
+- **pm and pm_bridge with one bias cell shared by the double-injection copies read nonsense**
+  (phase crossing near 126 MHz, pm -224 deg at fast). Cause: the copies were coupled through the
+  shared cell's outputs; above a few MHz that coupling is larger than the loop gain. Fix: one bias
+  cell for each copy.
+- **Outputs jump at each mode change (F4), found not fixed.** Failed: both outputs dip by 0.15 to
+  0.24 V for about 200 ns at each mode change of the 80 mW tone (thd80x, a deck saving the inner
+  nodes, not kept: tt / slow / fast 165-235 / 156-208 / 152-201 mV), and the comparators toggle 2
+  to 3 extra times within 130 ns of a crossing. Causes, from the inner nodes: (1) the big
+  transmission gates (NMOS 350 um, PMOS 1050 um, gates swinging 3.3 V, switched well) dump about
+  0.5 pC into their input nodes, which have 5 kohm and under 1 pF: kicks of 0.3 to 1.3 V for a few
+  ns (mk, a mux3 deck: 1.3 V; 0.84 V with the well tied to VDD; 0.5 V with the NMOS as wide as the
+  PMOS); the kick on V1NS/V1PS reaches V1N/V1P (the comparators' inputs) through 5 kohm and
+  re-triggers them, and vocm jumps to 2.3 V; (2) at the switching instant each new mux input
+  stands at its unloaded voltage, so both summing nodes jump about 0.13 V above REF's new value
+  (the source resistance that sets g = 4 is bypassed by the nodes' capacitance), and both
+  amplifiers answer with the common-mode dip until the loop restores the load currents. Tried:
+  10 pF on each of the five mux inputs (the extra toggles are gone at every corner, the dip stays:
+  185-193 / 149-171 / 188-221 mV); 50 pF on REF (worse, 342 mV: REF then settles through the
+  ladder's 30 kohm); weak well switches (0.42/4, 0.42/20: no change). Left open: the row
+  mode_departure is pending with these figures.
+- **Mismatch rows (F3).** The click bench (power-up, idle, power-down; 6 mismatch samples at tt,
+  a first look) gave offsets of -3.5 to 7.1 mV (sigma 4.1 mV), idle power 9.1 to 10.9 mW, and
+  differential steps of 23 to 395 mV through power-up and power-down: with mismatch the two
+  halves start and stop at different moments; the channel has no mute. Left open (row click).
