@@ -40,9 +40,17 @@ build/layout/processor_sim.spice: build/layout/processor.gds layout/merge_finger
 layout-png: build/layout/processor.gds
 	$(PYTHON_EXE) layout/png.py build/layout/processor.gds docs/layout.png
 
+# the processor's sign-off (drc, lvs, pex: mostly one core each) runs beside the channel's,
+# its output printed after it; either failing fails the target
 test: rtl layout test-rtl
-	bash tests/run_signoff.sh signoff/processor.toml $(JOBS)
-	bash tests/run_signoff.sh $(CONFIG) $(JOBS)
+	@mkdir -p build
+	bash tests/run_signoff.sh signoff/processor.toml 2 > build/processor-signoff.out 2>&1 & pid=$$!; \
+	bash tests/run_signoff.sh $(CONFIG) $(JOBS); rc=$$?; \
+	wait $$pid; rp=$$?; \
+	echo; echo "== signoff run signoff/processor.toml (beside the channel's run) =="; \
+	cat build/processor-signoff.out; \
+	echo "make test: channel sign-off step exit $$rc, processor sign-off step exit $$rp"; \
+	[ $$rc -eq 0 ] && [ $$rp -eq 0 ]
 
 clean:
 	rm -rf build spec

@@ -32,7 +32,7 @@ Vsupm vrail vsup 0
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi)
-tran 0.1u 2.2m 0 0.2u uic
+tran 0.1u 2.2m 0 0.5u uic
 linearize v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp)
 let outp = v(outp)
 let outn = v(outn)

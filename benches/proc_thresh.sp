@@ -16,24 +16,35 @@ proc_thresh: rising expansion threshold at the processor's own pins, each polari
 * the same to 0.2 mV (tt: 250.73 / 250.25 mV at 1e-4, 250.72 / 250.06 mV at 1e-3, one run
 * each of this ramp) in 2.6 times less time, which the 90 mismatch runs need
 .option reltol=1e-3
-* power-up (the bench starts with `uic`): VDD and VCM in 10 us, DVDD from 20 to 30 us,
-* RST_N at 40 us
-Vdd vdd 0 PWL(0 0 10u {vdd})
-Vcm vcm 0 PWL(0 0 10u {vcm})
-Vdvdd dvdd 0 PWL(0 0 20u 0 30u {dvdd})
-Vrst rst_n 0 PWL(0 0 40u 0 41u {dvdd})
-* u: held at 0 to 150 us (power-up and settling: read at 110 us the rising threshold sat 5 mV
-* high, at 160 us 1 mV, against the same deck with ideal bias sinks, tt), brought to +0.215 V by
-* 160 us, then the slow ramp of the row: +0.215 to +0.285 V at 2 mV/us (160 to 195 us; the
-* comparator's 50 to 65 ns decision is 0.13 mV of u at this rate), 10 mV beyond each end of the
-* row's 225 to 275 mV; back to 0 by 205 us (linear again), to -0.215 V by 215 us, and -0.215 to
-* -0.285 V at 2 mV/us (215 to 250 us). Only the part around the limits is ramped slowly; a
-* threshold outside it still reads correctly on the climb (below) or fails its measure (above).
-Vsp sp 0 PWL(0 0 150u 0 160u 0.215 195u 0.285 200u 0.285 205u 0 210u 0 215u -0.215 250u -0.285)
+* The transient starts from the DC operating point (supplies up, u = 0): the settled state
+* itself. Started instead from a power-up with `uic`, the rising threshold still read 5 mV
+* high 110 us later and 1 mV high 160 us later (the bias and the preamp's slow CM path
+* settling), at two and a half times the cost. ngspice reaches this operating point by gmin
+* stepping; a failed one would silently become a transient one, so the deck checks the state
+* before the ramp (both select lines low, V1P and V1N within 50 mV of VCM) and voids the run
+* otherwise. RST_N is released at 2 us.
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vcm}
+Vdvdd dvdd 0 {dvdd}
+Vrst rst_n 0 PWL(0 0 2u 0 2.1u {dvdd})
+* operating-point hints for the preamp, which has more than one DC solution while the solver
+* homes in (both outputs low or high): its tt operating point rounded, as benches/lib/nodeset_ch.sp
+.nodeset v(xproc.v1p)=1.65 v(xproc.v1n)=1.65 v(xproc.xpre.xa)=1.25 v(xproc.xpre.xb)=1.25
+.nodeset v(xproc.xpre.ya)=0.93 v(xproc.xpre.yb)=0.93 v(xproc.xpre.xpa)=2.02 v(xproc.xpre.xpb)=2.02 v(xproc.xpre.tail)=2.45
+.nodeset v(xproc.xpre.pa)=1.6 v(xproc.xpre.pb)=1.6 v(xproc.xpre.la)=0.45 v(xproc.xpre.lb)=0.45 v(xproc.xpre.vbl)=1.53
+.nodeset v(xproc.xpre.cd1)=1.0 v(xproc.xpre.cd2)=1.2 v(xproc.xpre.ct)=0.6 v(xproc.xpre.cms)=1.65 v(xproc.xpre.vcn)=1.64
+.nodeset v(xproc.xpre.ni)=1.38 v(xproc.xpre.nsd)=1.45
+* u: held at 0 to 5 us, brought to +0.215 V by 15 us, then the slow ramp of the row: +0.215 to
+* +0.285 V at 2 mV/us (15 to 50 us; the comparator's 50 to 65 ns decision is 0.13 mV of u at this
+* rate), 10 mV beyond each end of the row's 225 to 275 mV; back to 0 by 60 us (linear again),
+* to -0.215 V by 70 us, and -0.215 to -0.285 V at 2 mV/us (70 to 105 us). Only the part around
+* the limits is ramped slowly; a threshold outside it still reads correctly on the climb
+* (below) or fails its measure (above).
+Vsp sp 0 PWL(0 0 5u 0 15u 0.215 50u 0.285 55u 0.285 60u 0 65u 0 70u -0.215 105u -0.285)
 Esn sn 0 sp 0 -1
-* the coupling capacitors start charged to the pins' DC, VCM Rb / (Rb + Rf)
-Cinp sp inp 0.5u IC={-vcm*62.5/82.5}
-Cinn sn inn 0.5u IC={-vcm*62.5/82.5}
+* the coupling capacitors (charged to the pins' DC by the operating point)
+Cinp sp inp 0.5u
+Cinn sn inn 0.5u
 Xproc inp inn vcm v3p v3n ref cmp_p cmp_n selp_exp selp_clamp seln_exp seln_clamp cm_sel
 + ib1 ib2 ib3 vdd dvdd 0 processor
 * the bias's 10 uA sinks
@@ -60,10 +71,22 @@ Xctl cmp_p cmp_n rst_n selp_exp selp_clamp seln_exp seln_clamp cm_sel req_hi dvd
 + ctl_cosim attack=0 decay=2
 .control
 set num_threads=1
-save v(inp) v(inn) v(selp_exp) v(seln_exp)
-tran 0.1u 250u 0 0.2u uic
-meas tran tp when v(selp_exp)=0.9 rise=1 from=150u
-meas tran tn when v(seln_exp)=0.9 rise=1 from=207u
+save v(inp) v(inn) v(selp_exp) v(seln_exp) v(xproc.v1p) v(xproc.v1n) v(vcm)
+tran 0.1u 105u 0 0.2u
+* the operating point must be the linear, settled state (see above)
+meas tran sel0 max v(selp_exp) from=2.5u to=5u
+meas tran seln0 max v(seln_exp) from=2.5u to=5u
+meas tran v1p0 find v(xproc.v1p) at=4u
+meas tran v1n0 find v(xproc.v1n) at=4u
+meas tran vcm0 find v(vcm) at=4u
+let op_bad = (sel0 gt 0.3) + (seln0 gt 0.3) + (abs(v1p0 - vcm0) gt 0.05) + (abs(v1n0 - vcm0) gt 0.05)
+if op_bad gt 0
+  echo "error: the operating point is not the linear state: selects $&sel0 $&seln0 V, V1P $&v1p0 V, V1N $&v1n0 V"
+  meas tran op_void when v(vdd)=1e6
+  echo "op_void = $&op_void"
+end
+meas tran tp when v(selp_exp)=0.9 rise=1 from=5u
+meas tran tn when v(seln_exp)=0.9 rise=1 from=62u
 let upos = (v(inp) - v(inn)) / 2 * 1000
 let uneg = (v(inn) - v(inp)) / 2 * 1000
 meas tran rise_p find upos at=tp

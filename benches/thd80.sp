@@ -27,7 +27,7 @@ Vsupm vrail vsup 0
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
 * power-up and 1 ms of settling, then two whole cycles on a 0.5 us grid
-tran 0.5u 3m 0.9m 0.5u uic
+tran 0.5u 3m 0.9m 0.4u uic
 linearize v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
 let outp = v(outp)
 let outn = v(outn)

@@ -23,7 +23,7 @@ decay from pins.
                               v                           |
                      controller (SystemVerilog, DVDD) ----+--> REQ_HI --> rail source --> VSUP
                      CLK RST_N ATTACK[1:0] DECAY[1:0]
- bias (Vgs/R reference, start-up, VDD) --> 10 uA sinks to every block
+ bias (constant-gm, weak-inversion beta multiplier, start-up, VDD) --> 10 uA sinks (tt)
 ```
 
 Linear mode: OUTP = 0.7 + 2u, OUTN = 0.7 - 2u, u = (V(INP) - V(INN))/2. Above the
@@ -84,18 +84,23 @@ expanded and clamped 0.198 / 0.199 / 0.198 V at tt / slow / fast (design 0.7 V a
 
 Tools the project needs, on this kind of machine: ngspice 45 with XSPICE d_cosim and
 Icarus Verilog 13 (`ivlng`), the SKY130A kit under `$PDK_ROOT`, Python 3 with pip, GNU
-make, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last
+make, Magic and Netgen (signoff's drc, lvs and extraction), KLayout and a Python with its
+`klayout` module in `$PYTHON_EXE` (the layout script), and `signoff`, the project's
+sign-off tool. Only a `signoff run` whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on
 the pending list, `signoff/pending`, which CI prints.
 
 Two commands do all set-up on a fresh machine and run the work:
 
     make setup demo     # the main job: the channel at 10 mW and 80 mW at tt
-    make setup test     # the tests: the controller's own test and the whole signoff run
+    make setup test     # the tests: the controller's own test and both signoff runs
 
-`make demo` runs the benches `thd10` and `thd80` at tt, prints THD, the output DC of
-each mode and the expanded-to-linear gain ratio, and writes
-`build/demo/waveforms.png`. `make test` is what `.ci/run` calls.
+`make demo` draws and extracts the processor (`make layout`), runs the benches `thd10`
+and `thd80` at tt, prints THD, the output DC of each mode and the expanded-to-linear gain
+ratio, and writes `build/demo/waveforms.png`. `make test` is what `.ci/run` calls: the
+controller's own test, `signoff run signoff/processor.toml` (the drawn processor: drc, lvs,
+pex and its threshold row) and `signoff run signoff/rebrail.toml` (every row of the
+channel, with the processor extracted).
 
 While designing, one bench at one corner:
 
@@ -106,8 +111,14 @@ While designing, one bench at one corner:
 - `cells/` one block a file (SPICE subcircuits, ports in the architecture's order);
   `processor.spice`, `poweramp.spice` and `channel.spice` are the levels above, which
   the benches include.
+- `layout/processor.py` draws the processor with `klayout.db` (`make layout`:
+  build/layout/processor.gds, never committed); `layout/merge_fingers.py` makes the netlist
+  the benches simulate from signoff's extraction; `layout/png.py` draws `docs/layout.png`.
 - `rtl/` the controller and its own Icarus test; `benches/` the decks and their
   Python post scripts, `benches/lib/` the shared bench parts (rail source, input
   network, controller in d_cosim, test bed), `benches/blocks/` block benches.
-- `signoff/` the configuration, the locked limits' copy and `pending`.
+- `signoff/` the configurations (`rebrail.toml`, the channel; `processor.toml`, the drawn
+  processor; `blocks.toml`, block benches), the locked limits' copies and `pending`.
+- `tests/` the sign-off step of `make test` and `cpu_share.py`, each bench's share of the
+  run's simulation time (printed by CI).
 - `docs/` the review table (`review.md`), the design failures (`failures.md`) and plots.
