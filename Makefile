@@ -2,7 +2,8 @@
 #   make setup   installs what the project uses (pip: numpy, scipy, matplotlib)
 #   make demo    the main job: the channel at 10 mW and 80 mW at tt, THD, output DC
 #                of each mode, and build/demo/waveforms.png
-#   make test    the controller's own test and the whole sign-off (signoff run)
+#   make test    the controller's own test, the mult check and the whole sign-off (signoff run)
+#   make test-mult  every multi-unit device has mult = m (tests/check_mult.py)
 #   make rtl     the controller for d_cosim (build/rtl/controller.vvp)
 #   make layout  the drawn processor, build/layout/processor.gds (layout/processor.py, run by
 #                $PYTHON_EXE, the Python that has the klayout module)
@@ -12,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/rebrail.toml
 
-.PHONY: setup demo test signoff lock clean layout layout-png
+.PHONY: setup demo test test-mult signoff lock clean layout layout-png
 include rtl/rtl.mk
 
 setup:
@@ -40,9 +41,19 @@ build/layout/processor_sim.spice: build/layout/processor.gds layout/merge_finger
 layout-png: build/layout/processor.gds
 	$(PYTHON_EXE) layout/png.py build/layout/processor.gds docs/layout.png
 
+# every multi-unit device of the leaf cells and of the simulated extraction has mult = m
+# (the kit's mismatch scales with 1/sqrt(l w mult); tests/check_mult.py)
+LEAVES := bias preamp divider ladder comparator levelshift mux3 mux2 pa_ota pa_fb
+test-mult: layout
+	$(PYTHON) tests/check_mult.py $(LEAVES:%=cells/%.spice) build/layout/processor_sim.spice
+	@# the check must find the device without mult in its test case
+	@if $(PYTHON) tests/check_mult.py tests/cases/mult_missing.spice > build/mult_case.out; then \
+	  cat build/mult_case.out; echo "test-mult: the device without mult in tests/cases was not found"; exit 1; \
+	else echo "test-mult: tests/cases/mult_missing.spice: its device without mult found, as it must be"; fi
+
 # the processor's sign-off (drc, lvs, pex: mostly one core each) runs beside the channel's,
 # its output printed after it; either failing fails the target
-test: rtl layout test-rtl
+test: rtl layout test-rtl test-mult
 	@mkdir -p build
 	bash tests/run_signoff.sh signoff/processor.toml 2 > build/processor-signoff.out 2>&1 & pid=$$!; \
 	bash tests/run_signoff.sh $(CONFIG) $(JOBS); rc=$$?; \

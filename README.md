@@ -33,52 +33,73 @@ other clamps at 0.2 V, and REQ_HI asks for the high rail. The differential outpu
 
 ## Results
 
-Figures from the CI run of this commit (`make test`, that is `signoff run
-signoff/rebrail.toml` on the schematic netlists, 2026-12-22; `spec/values.csv`), each
-row at each corner. tt: typical, 27 C, VDD 3.3 V; slow: ss, -40 C, VDD 3.0 V, high R and
-C; fast: ff, 85 C, VDD 3.6 V, low R and C. The last `signoff run` line is
-`SIGNOFF OPEN`: not signed off; what is open is listed in `signoff/pending`.
+Figures from the sign-off run of this commit (`make test` on 8 cores, 2026-12-22: `signoff
+run signoff/processor.toml`, then `signoff run signoff/rebrail.toml` with every channel bench
+on the drawn and extracted processor; `build/signoff/rebrail/spec/values.csv`), each row at
+each corner. tt: typical, 27 C, VDD 3.3 V; slow: ss, -40 C, VDD 3.0 V, high R and C; fast:
+ff, 85 C, VDD 3.6 V, low R and C. Every row below ran with the processor extracted
+(capacitance only) beside the schematic bias and power amplifiers, which are not drawn;
+signoff's table calls this "on the schematic" because those cells have no layout. The last
+line of `signoff run signoff/rebrail.toml` is `SIGNOFF OPEN`: not signed off; what is open
+is listed in `signoff/pending`. The drawn processor's own run ends `SIGNOFF PASS`.
 
 | row (specification) | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| thd_10mw: THD, 1 kHz, 10 mW, low rail | <= 0.05 % | 0.022 % | 0.026 % | 0.022 % | met |
-| thd_80mw: THD, 1 kHz, 80 mW, expanded, high rail | <= 1 % | 0.0073 % | 0.0096 % | 0.010 % | met |
-| phase_margin: each amplifier, five states (worst) | >= 45 deg | 66.5 deg | 80.2 deg | 53.5 deg | met |
-| threshold: rising, each polarity, 30 mismatch samples (range) | 225 to 275 mV | 244.1 to 255.9 mV | 243.5 to 255.5 mV | 244.2 to 256.0 mV | met |
-| snr: 20 Hz to 20 kHz, referred to 1 Vrms | >= 86 dB | 90.6 dB | 91.2 dB | 90.1 dB | met |
-| idle_power: low rail, VDD 3.3 V, transient | <= 12 mW | 9.65 mW | - | - | met (tt only) |
+| thd_10mw: THD, 1 kHz, 10 mW, low rail | <= 0.05 % | 0.021 % | 0.035 % | 0.015 % | met |
+| thd_80mw: THD, 1 kHz, 80 mW, expanded, high rail | <= 1 % | 0.0086 % | 0.0105 % | 0.0071 % | met |
+| phase_margin: each amplifier, five states (worst) | >= 45 deg | 65.8 deg | 81.6 deg | 53.7 deg | met |
+| threshold: rising, each polarity, 30 mismatch samples (range) | 225 to 275 mV | 243.6 to 259.4 mV | 242.4 to 259.4 mV | 244.0 to 258.8 mV | met |
+| snr: 20 Hz to 20 kHz, referred to 1 Vrms | >= 86 dB | 90.6 dB | 91.0 dB | 90.3 dB | met |
+| idle_power: low rail, VDD 3.3 V, transient | <= 12 mW | 9.90 mW | - | - | met (tt only) |
 | efficiency_steps (model) | >= 33 % | - | - | - | not built: Verilog-A model |
 | model_agreement (model) | <= 2 points | - | - | - | not built: Verilog-A model |
 | closed_form_class_b (model) | 22.3 +/- 0.5 % | - | - | - | not built: Verilog-A model |
 | closed_form_class_g (model) | 48.7 +/- 0.5 % | - | - | - | not built: Verilog-A model |
-| thd_300mw (stretch) | <= 1 % | 0.0050 % | - | - | met (tt only) |
-| efficiency_12mw (stretch) | >= 20 % | 21.8 % | - | - | met (tt only) |
+| thd_300mw (stretch) | <= 1 % | 0.0034 % | - | - | met (tt only) |
+| efficiency_12mw (stretch) | >= 20 % | 21.7 % | - | - | met (tt only) |
+
+The drawn processor (`signoff run signoff/processor.toml`, same run): 419.2 x 681.8 um,
+285,800 um2; drc, lvs and pex pass; processor_threshold (each polarity, ideal 10 uA bias
+sinks, 225 to 275 mV) 250.56 / 250.35 mV at tt, 250.05 / 249.94 mV at slow, 250.60 /
+250.38 mV at fast.
+
+![The drawn processor](docs/layout.png)
+
+The drawn processor (`docs/layout.png`, drawn by `layout/png.py` from `make layout`'s GDS):
+preamp with its common-centroid input pair, divider and ladder as interleaved unit
+resistors with dummies, two comparators mirrored about their axes, the muxes' switches in
+one orientation, wired in straight metal.
 
 The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | controller_test: failed checks of the controller's Icarus test (95 checks) | 0 | 0 | - | - | met |
-| pm_bridge_cm: bridge common-mode loop, five states (worst) | >= 45 deg | 70.8 deg | 85.3 deg | 56.5 deg | met |
-| pm_bridge_dm: bridge differential loop, five states (worst) | >= 45 deg | 67.7 deg | 82.0 deg | 54.0 deg | met |
-| pm_gain_margin: each amplifier, five states (worst) | >= 6 dB | 8.9 dB | 9.3 dB | 9.5 dB | met |
-| pm_bridge_gm_cm: bridge common-mode loop gain margin (worst) | >= 6 dB | 6.9 dB | 7.4 dB | 6.8 dB | met |
-| pm_bridge_gm_dm: bridge differential loop gain margin (worst) | >= 6 dB | 12.3 dB | 12.2 dB | 12.8 dB | met |
-| gain_ratio_p / gain_ratio_n: expanded-to-linear gain (R1) | 2.000 +/- 0.1 % | 2.0001 | 2.0009 | 2.0003 | met |
-| powerup_out_diff: output difference through power-up (R6) | <= 50 mV | 0.0000003 mV | 0.0000003 mV | 0.0000003 mV | met |
-| onset_recovery_20k (stretch, R5) | <= 35 us | 15.5 us | 16.0 us | 15.1 us | met |
-| onset_headroom_20k (stretch, R5) | >= 0.2 V | 0.189 V | 0.164 V | 0.186 V | missed, pending |
-| onset_recovery_1k (stretch, R5) | <= 35 us | 0 us | 0 us | 0 us | met |
+| pm_bridge_cm: bridge common-mode loop, five states (worst) | >= 45 deg | 70.1 deg | 86.5 deg | 56.6 deg | met |
+| pm_bridge_dm: bridge differential loop, five states (worst) | >= 45 deg | 67.0 deg | 82.9 deg | 54.4 deg | met |
+| pm_gain_margin: each amplifier, five states (worst) | >= 6 dB | 8.6 dB | 11.2 dB | 7.6 dB | met |
+| pm_bridge_gm_cm: bridge common-mode loop gain margin (worst) | >= 6 dB | 7.3 dB | 7.6 dB | 6.9 dB | met |
+| pm_bridge_gm_dm: bridge differential loop gain margin (worst) | >= 6 dB | 11.9 dB | 14.2 dB | 10.4 dB | met |
+| gain_ratio_p / gain_ratio_n: expanded-to-linear gain (R1) | 2.000 +/- 0.1 % | 2.0001 | 2.0012 | 2.0003 | met |
+| powerup_out_diff: output difference through power-up (R6) | <= 50 mV | 1.32 mV | 1.85 mV | 0.19 mV | met |
+| idle_offset: output offset at idle, 30 mismatch samples (F3) | <= 10 mV | 0.49 to 22.1 mV | - | - | missed, pending |
+| idle_power_mismatch: idle power, 30 mismatch samples (F3) | <= 12 mW | 8.51 to 12.57 mW | - | - | missed, pending |
+| click: largest output difference, power-up and power-down, 30 samples (F3) | <= 20 mV | 38 to 559 mV | - | - | missed, pending |
+| mode_departure: outputs' departure at the 80 mW tone's mode changes (F4) | <= 20 mV | 212.3 mV | 184.3 mV | 258.9 mV | missed, pending |
+| onset_recovery_20k (stretch, R5) | <= 35 us | 15.5 us | - | - | met (tt only) |
+| onset_headroom_20k (stretch, R5) | >= 0.2 V | 0.141 V | - | - | missed, pending |
+| onset_recovery_1k (stretch, R5) | <= 35 us | 0 us | - | - | met (tt only) |
 
 ![Output waveforms](docs/waveforms.png)
 
 Output waveforms at 10 mW (low rail) and 80 mW (expanded at the peaks, high rail), tt,
-from the tone files of the same run's thd10 and thd80 (plotted by
-`benches/plot_demo.py`). The short common-mode spikes at each mode change cancel in
-V(OUTP)-V(OUTN).
+from the tone files of the first cut's CI run's thd10 and thd80, schematic netlists
+(plotted by `benches/plot_demo.py`; `make demo` redraws it from this commit). The short
+common-mode dips at each mode change (row mode_departure, F4) cancel in V(OUTP)-V(OUTN).
 
-Output levels (bench `modes`, each mode held, same run): linear 0.699 / 0.700 / 0.699 V,
-expanded and clamped 0.198 / 0.199 / 0.198 V at tt / slow / fast (design 0.7 V and 0.2 V).
+Output levels (bench `modes`, each mode held, same sign-off run): linear 0.699 / 0.700 /
+0.698 V, expanded 0.198 / 0.199 / 0.196 V and clamped 0.198 / 0.199 / 0.196 V at tt / slow /
+fast (design 0.7 V and 0.2 V).
 
 ## Set-up and use
 
@@ -119,6 +140,7 @@ While designing, one bench at one corner:
   network, controller in d_cosim, test bed), `benches/blocks/` block benches.
 - `signoff/` the configurations (`rebrail.toml`, the channel; `processor.toml`, the drawn
   processor; `blocks.toml`, block benches), the locked limits' copies and `pending`.
-- `tests/` the sign-off step of `make test` and `cpu_share.py`, each bench's share of the
-  run's simulation time (printed by CI).
+- `tests/` the sign-off step of `make test`, `check_mult.py` (every multi-unit device has
+  `mult` equal to `m`; its test input in `tests/cases/`) and `cpu_share.py`, each bench's
+  share of the run's simulation time (printed by CI).
 - `docs/` the review table (`review.md`), the design failures (`failures.md`) and plots.

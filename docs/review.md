@@ -6,8 +6,15 @@ of the plan (cases 1 and 2). Each finding names the bench or run that tests it a
 result. A finding whose run misses stays listed as a miss.
 
 Runs named here:
-- **CI run**: `signoff run signoff/rebrail.toml` of the commit that carries this file
-  (2026-12-22, schematic netlists, tt, slow and fast; figures in `spec/values.csv`).
+- **CI run**: `signoff run signoff/rebrail.toml` of the first cut's commit (2026-12-22,
+  schematic netlists, tt, slow and fast): the first table below, written before the review
+  of the first cut; its figures are that cut's.
+- **Sign-off run**: `make test` of the commit that carries the table "Review of the first
+  cut" (2026-12-22, 8 cores: 510 s, 60 CPU-minutes): `signoff run signoff/processor.toml`
+  and `signoff run signoff/rebrail.toml`, every channel bench with the processor drawn and
+  extracted (capacitance only), at tt, slow and fast; figures in
+  `build/signoff/rebrail/spec/values.csv` and the run folders under
+  `build/signoff/rebrail/spec/`.
 - **R3 run**: `signoff sim signoff/rebrail.toml thd80 --corner tt --samples 5`.
 - Block runs: `signoff sim` of a block bench under `benches/blocks/` at the corner named,
   on the cell as committed here.
@@ -34,40 +41,65 @@ Runs named here:
 
 ## Departure from the specification's text
 
-- The specification asks for a constant-gm bias with start-up. The first cut was one and
-  spread -40 % / +62 % over the corners, which starved the power amplifiers at slow
-  (thd_10mw 0.070 %). The bias is now a threshold-referenced Vgs/R reference with
-  start-up (9.9 / 10.0 / 10.3 uA at slow / tt / fast, `bias_start`); it stays on the
-  pending list for the lead's decision.
+- None left open. The first cut's threshold-referenced Vgs/R bias (a departure from the
+  specification's constant-gm bias, taken when the first constant-gm cut spread -40 / +62 %)
+  is gone: the bias is a constant-gm beta multiplier with start-up again (F1 below).
 
 ## Design targets still missed (no limit of the specification)
 
-- Power amplifier THD 0.022 / 0.028 / 0.022 % at tt / slow / fast (`pa_thd`, 0.2 V peak
-  into 4 ohm) against the 0.02 % budget of architecture section 3; the channel's
-  thd_10mw is 0.022 to 0.026 %, half its limit.
-- Phase margin 53.5 deg at fast in the high-rail state at VSUP - 0.2 V (design 55 deg);
-  gain margin 6.8 dB in the bridge's common-mode loop at fast (design 10 dB).
-- Preamp op-amp 1/f corner 1.2 to 1.9 kHz (design 1 kHz) and 10.5 nV/rtHz at fast
-  (design 10 nV); loop DC gain 79.4 dB at fast (design 80 dB) (`pre_noise`, `pre_ac`).
-- The power amplifier's quiescent current on the high rail is 3.4 to 4.7 mA (1.6 to 1.8
-  times the low-rail value; `pa_dc`); idle power is judged on the low rail only.
-- Under mismatch the output levels spread by about 20 mV (sigma) from the power
-  amplifiers' offset (R3 run), so the 0.2 V floor is kept only on the nominal netlist;
-  the threshold and THD rows hold.
-- The outputs show common-mode spikes of about 0.15 V at each mode change in the
-  80 mW tone (the plot in the README); they cancel in V(OUTP)-V(OUTN), and thd_80mw is
-  0.01 %, but their cause (the REF and v3 switches' timing, or the common-mode loop's
-  settling) has not been found.
+Figures of the sign-off run unless another run is named.
 
+- Loop gain (R9) at slow: 45.3 dB at 3 kHz and 35.1 dB at 10 kHz in the idle state at
+  0.7 V, against 46 and 36 dB (tt 50.0 / 39.5 dB, fast 53.8 / 43.4 dB); at slow's bias
+  current (7.3 uA, F1) stage 1's gm is lower. thd_10mw at slow is 0.035 %, within its limit.
+- Phase margin 53.7 deg at fast in the high-rail state at VSUP - 0.2 V (design 55 deg);
+  gain margin 6.9 dB in the bridge's common-mode loop at fast (design 10 dB).
+- Preamp op-amp 1/f corner 1.2 to 1.9 kHz (design 1 kHz) and 10.5 nV/rtHz at fast
+  (design 10 nV); loop DC gain 79.4 dB at fast (design 80 dB) (`pre_noise`, `pre_ac`,
+  first cut's block runs).
+- Comparator decision about 64 ns at 75 mV/us with the drawn comparator's wiring (design 60
+  ns; 50 ns on the schematic, `cmp_delay`), from a run during the layout work that is not
+  kept and was not rerun for this table. The threshold row reads 65 ns as 0.13 mV of u on
+  its 2 mV/us ramp.
+- The power amplifier's quiescent current on the high rail is 2.8 to 6.2 mA over 30
+  mismatch samples (`pa_dc`, tt; 1.8 to 2.9 mA on the low rail); idle power is judged on
+  the low rail only.
+- Own rows of the review of the first cut, on the pending list with their figures:
+  idle_offset, idle_power_mismatch, click (F3) and mode_departure (F4); see the table
+  "Review of the first cut".
+- onset_headroom_20k (stretch): 0.141 V at tt once the high rail has arrived in a
+  full-scale 20 kHz burst, against the 0.2 V design rule.
 
 ## Bench gaps found in the project's own read
 
-- The tone benches print REQ_HI's extreme over the analysis window (`req_hi_max_v` on
-  thd10 and eff12, `req_hi_min_v` on thd80 and thd300) but do not stop when the rail
-  condition of their row is broken; a run whose rail moved would still be judged. In the
-  CI run the condition held at every corner (0 V on the low-rail benches, DVDD on the
-  high-rail ones).
-- The noise bench takes each on-switch's gds from ngspice's operating point of the
-  device instance; the PMOS switches are m = 3 instances, and whether the reported gds
-  includes the multiplier was not checked. The switches' part is 0.30 uV of 29.6 uV at
-  tt, so even a threefold error leaves the SNR unchanged to 0.01 dB.
+- Fixed (F5): the tone benches printed REQ_HI's extreme over the analysis window but were
+  judged even when their rail condition broke. `benches/thd.py --rail low|high` now stops
+  the bench (exit 1) when REQ_HI leaves its level in the window; every tone bench passes
+  `--rail`.
+- Open: the noise bench takes each on-switch's gds from ngspice's operating point of the
+  device instance; with the processor extracted, each switch is one merged instance with
+  m = mult = its finger count, and whether ngspice's reported gds includes the multiplier
+  was not checked. The switches' part is 0.30 uV of 29.6 uV at tt, so even an error of the
+  finger count (25) would move the SNR by under 0.1 dB.
+
+## Review of the first cut
+
+The repairs asked for by the review of the first cut (F1 to F5), the corners and mismatch
+closed on them, and the processor drawn. Figures of the sign-off run unless another run is
+named. A miss stays listed as a miss (and on the pending list).
+
+| item | what was done | bench or run | result | status |
+|---|---|---|---|---|
+| F1: constant-gm bias with start-up | `cells/bias.spice` is a beta multiplier again, with M1 and M2 in weak inversion (W/L 200 at 10 uA, K = 8), so I = n UT ln 8 / RS goes as T / RS; start-up: with no current a pull-up holds a sense node high and pulls the PMOS mirror's gate down until NB reaches its operating value, then a 2 uA sense device turns it off | `bias_start` (block run, each corner, VDD ramps of 10 us and 1 ms) | starts from both ramps at every corner, eight outputs equal: 7.26 / 10.29 / 13.87 uA at slow / tt / fast (first constant-gm cut 6.0 / 10.1 / 16.3 uA) | met |
+| F1: the amplifiers designed around the bias's gm | pa_ota's PMOS cascode gate chain 150 kohm (30 units), sized at slow's 7.3 uA (the gain ratio at slow was 2.0033); tried and not kept: the bias outputs 1.4 times larger for all of the amplifier, for stage 1 or for stage 2, and the tail and folding sinks 1.33 times larger (docs/failures.md); the class-AB quiescent mirror and the stage-2 limits were left as they were, and the rows below hold with them at slow's current | sign-off run: thd10, modes, idle, every corner | thd_10mw 0.021 / 0.035 / 0.015 % at tt / slow / fast (limit 0.05 %; the first constant-gm cut gave 0.060 % at slow); gain ratio 2.0001 / 2.0012 / 2.0003; idle_power 9.90 mW at tt (limit 12) | met |
+| F1: pm, pm_bridge and thresh fed by the bias cell | each double-injection copy of pm and pm_bridge has its own bias cell (one shared cell coupled the copies); thresh has the bias cell itself; proc_thresh keeps the ideal 10 uA sinks the processor's row asks for | sign-off run: pm, pm_bridge, thresh, every corner | phase margin worst 65.8 / 81.6 / 53.7 deg; bridge common mode 70.1 / 86.5 / 56.6 deg, differential 67.0 / 82.9 / 54.4 deg; gain margins >= 6.9 dB; threshold below | met |
+| F2: mismatch of arrays | `mult` equal to `m` on every multi-unit device (pa_ota 29, preamp 5, mux3 4, bias 11 instances); the extraction's merged fingers carry m = mult = their count; `make test-mult` (tests/check_mult.py) checks the leaf cells and the simulated extraction | sign-off run (thresh, 30 samples at each corner); R3 run; `pa_dc` with 30 samples at tt | threshold 243.6 to 259.4 mV at tt (mean 251.5, sigma 2.8), 242.4 to 259.4 at slow (sigma 3.0), 244.0 to 258.8 at fast (sigma 2.6); R3 run: thd_80mw 0.026 to 0.125 % over five samples (first cut 0.014 to 0.24 %), levels linear 0.690 to 0.704 V, clamped 0.185 to 0.199 V, least headroom 0.180 V; PA output at idle 0.693 to 0.715 V (sigma 5.6 mV; first cut about 20 mV with five samples) | met |
+| F3: idle output offset under mismatch | own row idle_offset from the click bench (one 300 us transient: power-up, idle 150 to 200 us, power-down), 30 samples at tt | sign-off run: click | 0.49 to 22.1 mV (signed -11.1 to +22.1 mV, sigma 9.2 mV), 9 of 30 over the 10 mV target | missed (pending) |
+| F3: idle power under mismatch | own row idle_power_mismatch, the specification's 12 mW limit on every sample | sign-off run: click | 8.51 to 12.57 mW (mean 10.50 mW), 1 of 30 over 12 mW | missed (pending) |
+| F3: click through power-up and power-down | own row click, largest V(OUTP)-V(OUTN) | sign-off run: click | 38 to 559 mV (power-up 38 to 275 mV, power-down 8 to 559 mV) against the 20 mV target: the halves start and stop at different moments under mismatch, and the channel has no mute | missed (pending) |
+| F4: common-mode departures at mode changes | cause found (docs/failures.md): the big transmission gates' charge kicks, and the summing nodes' jump when a new mux input connects at its unloaded voltage; own row mode_departure from thd80's own time points, every corner; three attempts recorded (10 pF on the mux inputs, 50 pF on REF, weak well switches) | sign-off run: thd80 | 212.3 / 184.3 / 258.9 mV at tt / slow / fast against the 20 mV target; thd_80mw unaffected (0.0086 / 0.0105 / 0.0071 %) | missed (pending) |
+| F5: tone benches fail on a broken rail condition | the decks write REQ_HI; `thd.py --rail low` (thd10, eff12) or `--rail high` (thd80, thd300) exits 1 when REQ_HI or VSUP leaves its level in the analysed cycles (and, on the low rail, when an expansion select rises) | sign-off run: the four tone benches | the rail condition held in every run (REQ_HI 0 V on the low rail, 1.8 V on the high rail) | done |
+| Corners and mismatch closed (schematic first, then extracted) | every locked transistor row and every own row at tt, slow and fast | sign-off run | every locked transistor row met at every corner with the processor extracted: SNR 90.6 / 91.0 / 90.3 dB, thd_80mw, threshold, phase margin as above; the own rows met except the four above and the stretch row onset_headroom_20k (0.141 V at tt) | met, with the listed misses |
+| The processor drawn | `layout/processor.py` (klayout.db): preamp pair common-centroid with dummies, divider and ladder as interleaved unit segments with dummies at both ends, each comparator's pair and cross-coupled loads mirrored about one axis, mux switches in one orientation, straight metal, ports labelled in the top cell; 419.2 x 681.8 um = 285,800 um2 | sign-off run: `signoff run signoff/processor.toml` | SIGNOFF PASS: lock, drc, lvs, pex and processor_threshold 250.56 / 250.35 mV at tt, 250.05 / 249.94 at slow, 250.60 / 250.38 at fast (each polarity, ideal 10 uA sinks) | met |
+| The processor extracted in the channel | `signoff/rebrail.toml` lists the processor with its layout and the project's extraction (Magic's netlist with each MOS's parallel fingers merged, every capacitor kept: layout/merge_fingers.py); the noise bench is a command bench that finds the on switches' fingers by their terminal nets | sign-off run: every channel bench | every channel bench ran on the extracted processor; noise: two merged devices per on gate, switch noise 0.30 uV of 29.6 uV at tt | met |
+| CI budget | the mismatch rows kept to one 300 us transient (click) and a 250 us ramp (thresh); thd80 and the onset benches shortened; onset rows at tt | sign-off run; `.ci/run` prints the CPU time and each bench's share | 510 s and 60 CPU-minutes on 8 cores (budget 1800 s, 180 CPU-minutes) | met |
