@@ -5,6 +5,8 @@
 #   make test    the controller's own test, the mult check and the whole sign-off (signoff run)
 #   make test-mult  every multi-unit device has mult = m (tests/check_mult.py)
 #   make rtl     the controller for d_cosim (build/rtl/controller.vvp)
+#   make flow    the controller through OpenROAD's flow to sky130hd (flow/flow.mk: also
+#                flow-report, flow-gatesim); the benches flow and gatesim run it in sign-off
 #   make layout  the drawn processor, build/layout/processor.gds (layout/processor.py, run by
 #                $PYTHON_EXE, the Python that has the klayout module)
 #   make layout-png  docs/layout.png, the picture of the drawn processor (committed)
@@ -15,6 +17,7 @@ CONFIG := signoff/rebrail.toml
 
 .PHONY: setup demo test test-mult signoff lock clean layout layout-png
 include rtl/rtl.mk
+include flow/flow.mk
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
