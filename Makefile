@@ -5,6 +5,7 @@
 #   make test    the controller's own test, the mult check and the whole sign-off (signoff run)
 #   make test-mult  every multi-unit device has mult = m (tests/check_mult.py)
 #   make rtl     the controller for d_cosim (build/rtl/controller.vvp)
+#   make model   the Verilog-A model, build/model/rebrail.osdi (OpenVAF; model/model.mk)
 #   make flow    the controller through OpenROAD's flow to sky130hd (flow/flow.mk: also
 #                flow-report, flow-gatesim); the benches flow and gatesim run it in sign-off
 #   make layout  the drawn processor, build/layout/processor.gds (layout/processor.py, run by
@@ -18,6 +19,7 @@ CONFIG := signoff/rebrail.toml
 .PHONY: setup demo test test-mult signoff lock clean layout layout-png
 include rtl/rtl.mk
 include flow/flow.mk
+include model/model.mk
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
@@ -56,7 +58,7 @@ test-mult: layout
 
 # the processor's sign-off (drc, lvs, pex: mostly one core each) runs beside the channel's,
 # its output printed after it; either failing fails the target
-test: rtl layout test-rtl test-mult
+test: rtl layout model test-rtl test-mult
 	@mkdir -p build
 	bash tests/run_signoff.sh signoff/processor.toml 2 > build/processor-signoff.out 2>&1 & pid=$$!; \
 	bash tests/run_signoff.sh $(CONFIG) $(JOBS); rc=$$?; \
