@@ -6,6 +6,7 @@
 #   make test-mult  every multi-unit device has mult = m (tests/check_mult.py)
 #   make rtl     the controller for d_cosim (build/rtl/controller.vvp)
 #   make model   the Verilog-A model, build/model/rebrail.osdi (OpenVAF; model/model.mk)
+#   make datasheet  the datasheet's curves (docs/datasheet.mk; not run by CI)
 #   make flow    the controller through OpenROAD's flow to sky130hd (flow/flow.mk: also
 #                flow-report, flow-gatesim); the benches flow and gatesim run it in sign-off
 #   make layout  the drawn processor, build/layout/processor.gds (layout/processor.py, run by
@@ -20,6 +21,7 @@ CONFIG := signoff/rebrail.toml
 include rtl/rtl.mk
 include flow/flow.mk
 include model/model.mk
+include docs/datasheet.mk
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt

@@ -22,7 +22,7 @@ def load(prog, name, need):
         die(prog, f"{path} not found")
     with open(path) as fh:
         head = [h.lower() for h in fh.readline().split()]
-    data = np.loadtxt(path, skiprows=1)
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.ndim != 2 or data.shape[1] != len(head):
         die(prog, f"{path}: {data.shape} does not match header {head}")
     if not np.all(np.isfinite(data)):

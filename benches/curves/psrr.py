@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""Post script of the supply-rejection bench (benches/curves/psrr.sp, signoff/curves.toml).
+
+Reads from the run folder ($SIGNOFF_DIR, else the working directory):
+  op.txt          V(OUTP) and V(OUTN) at the operating point
+  psrr_SUP.dat    frequency, real and imaginary V(OUTP) and V(OUTN) for 1 V of ripple on
+                  SUP (vdd, vsup) at 217 Hz, 608.5 Hz and 1 kHz
+and prints, for SUP in vdd, vsup and F in 217, 1k:
+  psrr_SUP_F_db       20 log10(1 V / |V(OUTP)-V(OUTN)|): what the speaker hears
+  psrr_SUP_outp_F_db  20 log10(1 V / |V(OUTP)|), and _outn_ likewise: each output alone
+  psrr_SUP_cm_F_db    20 log10(1 V / |(V(OUTP)+V(OUTN))/2|): the outputs' common mode
+Stops (exit 1) when the operating point is not the linear one (OUTP and OUTN between 0.6
+and 0.8 V), when a file or column is missing, or when a file does not hold 217 Hz and 1 kHz.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+
+def die(msg):
+    print(f"psrr.py: error: {msg}")
+    sys.exit(1)
+
+
+def load(folder, name, need):
+    """Columns of one wrdata file (header line, then rows; one row is read as one); a
+    missing file or column, or a non-finite value, stops the script."""
+    path = os.path.join(folder, name)
+    if not os.path.exists(path):
+        die(f"{path} not found")
+    with open(path) as fh:
+        head = [h.lower() for h in fh.readline().split()]
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(head):
+        die(f"{path}: {data.shape} does not match header {head}")
+    if not np.all(np.isfinite(data)):
+        die(f"{path}: non-finite values")
+    cols = {h: data[:, i] for i, h in enumerate(head)}
+    for col in need:
+        if col not in cols:
+            die(f"{path}: column {col} missing")
+    return cols
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    op_path = os.path.join(folder, "op.txt")
+    if not os.path.exists(op_path):
+        die(f"{op_path} not found")
+    with open(op_path) as fh:
+        try:
+            vop = [float(x) for x in fh.read().split()]
+        except ValueError:
+            die("unparsed op.txt")
+    if len(vop) != 2 or not all(0.6 < v < 0.8 for v in vop):
+        die(f"the operating point is not the linear one: OUTP, OUTN = {vop}")
+    print(f"op_outp_v = {vop[0]:.5g}")
+    print(f"op_outn_v = {vop[1]:.5g}")
+    for sup in ("vdd", "vsup"):
+        c = load(folder, f"psrr_{sup}.dat", ("frequency", "op_re", "op_im", "on_re", "on_im"))
+        for tag, f in (("217", 217.0), ("1k", 1000.0)):
+            hit = np.flatnonzero(np.abs(c["frequency"] - f) < 1e-6)
+            if len(hit) != 1:
+                die(f"psrr_{sup}.dat: frequencies {list(c['frequency'])} hold no {f:g} Hz")
+            i = hit[0]
+            vp = c["op_re"][i] + 1j * c["op_im"][i]
+            vn = c["on_re"][i] + 1j * c["on_im"][i]
+            for name, v in (("", vp - vn), ("outp_", vp), ("outn_", vn), ("cm_", (vp + vn) / 2)):
+                mag = abs(v)
+                if not math.isfinite(mag) or mag <= 0:
+                    die(f"{sup} {tag} {name or 'diff'}: |V| = {mag}")
+                print(f"psrr_{sup}_{name}{tag}_db = {-20 * np.log10(mag):.4g}")
+
+
+if __name__ == "__main__":
+    main()
