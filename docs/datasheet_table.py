@@ -14,7 +14,6 @@ run is listed as not measured. Exits 1 on a missing file, an unread value, or a 
 marker, so a table is never half-written.
 """
 import csv
-import math
 import os
 import sys
 import tomllib
@@ -44,10 +43,8 @@ def specs():
 
 
 def fmt(v):
-    if v == 0:
-        return "0"
-    digits = max(0, 3 - int(math.floor(math.log10(abs(v)))))
-    return f"{v:.{min(digits, 6)}f}"
+    """Five significant digits, as the benches print them."""
+    return f"{v:.5g}"
 
 
 def main():

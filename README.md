@@ -33,10 +33,12 @@ other clamps at 0.2 V, and REQ_HI asks for the high rail. The differential outpu
 
 ## Results
 
-Figures from the sign-off run of this commit (`make test` on 8 cores, 2026-12-22: `signoff
-run signoff/processor.toml`, then `signoff run signoff/rebrail.toml` with every channel bench
-on the drawn and extracted processor; `build/signoff/rebrail/spec/values.csv`), each row at
-each corner. tt: typical, 27 C, VDD 3.3 V; slow: ss, -40 C, VDD 3.0 V, high R and C; fast:
+Figures from the sign-off run (`make test` of commit cf49059 on 8 cores, 2026-12-22, 727 s
+and 84 CPU-minutes: `signoff run signoff/processor.toml` beside `signoff run
+signoff/rebrail.toml`, every channel bench on the drawn and extracted processor;
+`build/signoff/rebrail/spec/values.csv`; the commits after it change documents only), each
+row at each corner. The datasheet, `docs/datasheet.md`, gives every row with its margin, the
+curves and the measured statements. tt: typical, 27 C, VDD 3.3 V; slow: ss, -40 C, VDD 3.0 V, high R and C; fast:
 ff, 85 C, VDD 3.6 V, low R and C. Every row below ran with the processor extracted
 (capacitance only) beside the schematic bias and power amplifiers, which are not drawn;
 signoff's table calls this "on the schematic" because those cells have no layout. The last
@@ -51,10 +53,10 @@ is listed in `signoff/pending`. The drawn processor's own run ends `SIGNOFF PASS
 | threshold: rising, each polarity, 30 mismatch samples (range) | 225 to 275 mV | 243.6 to 259.4 mV | 242.4 to 259.4 mV | 244.0 to 258.8 mV | met |
 | snr: 20 Hz to 20 kHz, referred to 1 Vrms | >= 86 dB | 90.6 dB | 91.0 dB | 90.3 dB | met |
 | idle_power: low rail, VDD 3.3 V, transient | <= 12 mW | 9.90 mW | - | - | met (tt only) |
-| efficiency_steps (model) | >= 33 % | - | - | - | not built: Verilog-A model |
-| model_agreement (model) | <= 2 points | - | - | - | not built: Verilog-A model |
-| closed_form_class_b (model) | 22.3 +/- 0.5 % | - | - | - | not built: Verilog-A model |
-| closed_form_class_g (model) | 48.7 +/- 0.5 % | - | - | - | not built: Verilog-A model |
+| efficiency_steps: 1 kHz tone stepping 5 / 200 mW, 20 ms decay (model) | >= 33 % | 37.6 % | - | - | met |
+| model_agreement: 80 mW sine, model against transistors | <= 2 points | 0.66 points | - | - | met |
+| closed_form_class_b: Gaussian audio, 15 dB crest, 3.3 V (model) | 22.3 +/- 0.5 % | 22.27 % | - | - | met |
+| closed_form_class_g: the same, 1.4 and 3.3 V (model) | 48.7 +/- 0.5 % | 48.59 % | - | - | met |
 | thd_300mw (stretch) | <= 1 % | 0.0034 % | - | - | met (tt only) |
 | efficiency_12mw (stretch) | >= 20 % | 21.7 % | - | - | met (tt only) |
 
@@ -86,9 +88,12 @@ The project's own rows, from the same run:
 | idle_power_mismatch: idle power, 30 mismatch samples (F3) | <= 12 mW | 8.51 to 12.57 mW | - | - | missed, pending |
 | click: largest output difference, power-up and power-down, 30 samples (F3) | <= 20 mV | 38 to 559 mV | - | - | missed, pending |
 | mode_departure: outputs' departure at the 80 mW tone's mode changes (F4) | <= 20 mV | 212.3 mV | 184.3 mV | 258.9 mV | missed, pending |
-| onset_recovery_20k (stretch, R5) | <= 35 us | 15.5 us | - | - | met (tt only) |
-| onset_headroom_20k (stretch, R5) | >= 0.2 V | 0.141 V | - | - | missed, pending |
-| onset_recovery_1k (stretch, R5) | <= 35 us | 0 us | - | - | met (tt only) |
+| onset_recovery_20k (stretch, R5) | <= 35 us | 15.5 us | 16.1 us | 14.8 us | met |
+| onset_headroom_20k (stretch, R5) | >= 0.2 V | 0.141 V | 0.164 V | 0.187 V | missed, pending |
+| onset_recovery_1k (stretch, R5) | <= 35 us | 0 us | 0 us | 0 us | met |
+| flow_setup_slack / flow_hold_slack: routed controller, worst of ss -40 C and ff 100 C | >= 0 ns | 1.398 / 0.178 ns | - | - | met |
+| flow violations: setup, hold, slew and capacitance, check_setup, DRC (router and Magic), antenna | 0 each | 0 each | - | - | met |
+| gatesim_failures: the routed gate netlist through the controller's own test (95 checks) | 0 | 0 | - | - | met |
 
 ![Output waveforms](docs/waveforms.png)
 
@@ -106,22 +111,25 @@ fast (design 0.7 V and 0.2 V).
 Tools the project needs, on this kind of machine: ngspice 45 with XSPICE d_cosim and
 Icarus Verilog 13 (`ivlng`), the SKY130A kit under `$PDK_ROOT`, Python 3 with pip, GNU
 make, Magic and Netgen (signoff's drc, lvs and extraction), KLayout and a Python with its
-`klayout` module in `$PYTHON_EXE` (the layout script), and `signoff`, the project's
-sign-off tool. Only a `signoff run` whose last
+`klayout` module in `$PYTHON_EXE` (the layout script), OpenVAF (the Verilog-A model),
+OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys (the controller's flow), and
+`signoff`, the project's sign-off tool. Only a `signoff run` whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on
 the pending list, `signoff/pending`, which CI prints.
 
 Two commands do all set-up on a fresh machine and run the work:
 
     make setup demo     # the main job: the channel at 10 mW and 80 mW at tt
-    make setup test     # the tests: the controller's own test and both signoff runs
+    make setup test     # the tests: the controller's own test, the mult check and both signoff runs
 
 `make demo` draws and extracts the processor (`make layout`), runs the benches `thd10`
 and `thd80` at tt, prints THD, the output DC of each mode and the expanded-to-linear gain
 ratio, and writes `build/demo/waveforms.png`. `make test` is what `.ci/run` calls: the
-controller's own test, `signoff run signoff/processor.toml` (the drawn processor: drc, lvs,
-pex and its threshold row) and `signoff run signoff/rebrail.toml` (every row of the
-channel, with the processor extracted).
+controller's own test, the mult check, `signoff run signoff/processor.toml` (the drawn
+processor: drc, lvs, pex and its threshold row) and `signoff run signoff/rebrail.toml` (every
+row of the channel with the processor extracted, the model's rows, the controller's flow and
+its gate netlist's test). `make datasheet` reruns the datasheet's curves (about 20 minutes on
+3 cores; not part of CI).
 
 While designing, one bench at one corner:
 
@@ -135,6 +143,12 @@ While designing, one bench at one corner:
 - `layout/processor.py` draws the processor with `klayout.db` (`make layout`:
   build/layout/processor.gds, never committed); `layout/merge_fingers.py` makes the netlist
   the benches simulate from signoff's extraction; `layout/png.py` draws `docs/layout.png`.
+- `model/` the Verilog-A efficiency model (`make model`, OpenVAF); its benches
+  `benches/model_cmd.py` and `benches/closedform_cmd.py`, its equations and closed forms in
+  `docs/model.md`.
+- `flow/` the controller through OpenROAD-flow-scripts to sky130hd (`make flow`; the benches
+  `flow` and `gatesim` run it in sign-off and run the gate netlist through the controller's
+  own test).
 - `rtl/` the controller and its own Icarus test; `benches/` the decks and their
   Python post scripts, `benches/lib/` the shared bench parts (rail source, input
   network, controller in d_cosim, test bed), `benches/blocks/` block benches.
@@ -143,4 +157,7 @@ While designing, one bench at one corner:
 - `tests/` the sign-off step of `make test`, `check_mult.py` (every multi-unit device has
   `mult` equal to `m`; its test input in `tests/cases/`) and `cpu_share.py`, each bench's
   share of the run's simulation time (printed by CI).
-- `docs/` the review table (`review.md`), the design failures (`failures.md`) and plots.
+- `docs/` the datasheet (`datasheet.md`; its curves by `make datasheet` from the benches of
+  `signoff/curves.toml` and `benches/curves/`, drawn by `docs/curves.py`; its row table by
+  `docs/datasheet_table.py`), the model (`model.md`), the review table (`review.md`), the
+  design failures (`failures.md`) and plots.

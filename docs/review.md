@@ -102,4 +102,20 @@ named. A miss stays listed as a miss (and on the pending list).
 | Corners and mismatch closed (schematic first, then extracted) | every locked transistor row and every own row at tt, slow and fast | sign-off run | every locked transistor row met at every corner with the processor extracted: SNR 90.6 / 91.0 / 90.3 dB, thd_80mw, threshold, phase margin as above; the own rows met except the four above and the stretch row onset_headroom_20k (0.141 V at tt) | met, with the listed misses |
 | The processor drawn | `layout/processor.py` (klayout.db): preamp pair common-centroid with dummies, divider and ladder as interleaved unit segments with dummies at both ends, each comparator's pair and cross-coupled loads mirrored about one axis, mux switches in one orientation, straight metal, ports labelled in the top cell; 419.2 x 681.8 um = 285,800 um2 | sign-off run: `signoff run signoff/processor.toml` | SIGNOFF PASS: lock, drc, lvs, pex and processor_threshold 250.56 / 250.35 mV at tt, 250.05 / 249.94 at slow, 250.60 / 250.38 at fast (each polarity, ideal 10 uA sinks) | met |
 | The processor extracted in the channel | `signoff/rebrail.toml` lists the processor with its layout and the project's extraction (Magic's netlist with each MOS's parallel fingers merged, every capacitor kept: layout/merge_fingers.py); the noise bench is a command bench that finds the on switches' fingers by their terminal nets | sign-off run: every channel bench | every channel bench ran on the extracted processor; noise: two merged devices per on gate, switch noise 0.30 uV of 29.6 uV at tt | met |
-| CI budget | the mismatch rows kept to one 300 us transient (click) and a 250 us ramp (thresh); thd80 and the onset benches shortened; onset rows at tt | sign-off run; `.ci/run` prints the CPU time and each bench's share | 510 s and 60 CPU-minutes on 8 cores (budget 1800 s, 180 CPU-minutes) | met |
+| CI budget | the mismatch rows kept to one 300 us transient (click) and a 250 us ramp (thresh); thd80 and the onset benches shortened (the onset rows, first cut to tt, run at every corner again once a run was measured at 1.7 and 0.9 CPU-minutes) | sign-off run; `.ci/run` prints the CPU time and each bench's share | 510 s and 60 CPU-minutes on 8 cores (budget 1800 s, 180 CPU-minutes) | met |
+
+## Decisions on the open rows
+
+With the whole specification built (the model, the controller's flow and the datasheet; every
+row of the specification met in the sign-off run of the datasheet), the rows still open are
+the project's own design targets and one stretch row. Each stays open, on the pending list,
+for the next revision of the circuit; none is eased:
+
+- idle_offset and idle_power_mismatch: the offset comes mostly from the power amplifiers'
+  own input offset times their noise gain; the next step is larger first-stage loads in
+  pa_ota (area against the phase margin at fast) or a trim. idle_power_mismatch follows it.
+- click: needs a mute (outputs held together, or the amplifiers' common mode ramped) through
+  power-up and power-down; the channel has none.
+- mode_departure: three attempts at the cause are recorded (docs/failures.md); the next one is
+  precharging each mux input to its loaded voltage before it connects.
+- onset_headroom_20k (stretch): not attempted.
