@@ -26,10 +26,14 @@ include docs/datasheet.mk
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 
+# the demo runs the tone deck of thd10 and thd80 at 10 mW and 80 mW from signoff/curves.toml
+# (bench thd_pwr, the same deck with the level as a parameter, and no rows: `signoff sim` of
+# signoff/rebrail.toml would exit 1 on a missed own row such as mode_departure, which is
+# pending); a failed simulation or post script still stops it
 demo: rtl layout
-	signoff sim $(CONFIG) thd10 thd80 --corner tt
-	$(PYTHON) benches/plot_demo.py build/signoff/rebrail.sim.thd10+thd80/spec/thd10/tt/tone.dat \
-	  build/signoff/rebrail.sim.thd10+thd80/spec/thd80/tt/tone.dat build/demo/waveforms.png
+	signoff sim signoff/curves.toml thd_pwr --corner tt -j 2 --at upk=0.1,0.282843 --out build/demo/sim
+	$(PYTHON) benches/plot_demo.py build/demo/sim/spec/thd_pwr/tt_upk_0.1/tone.dat \
+	  build/demo/sim/spec/thd_pwr/tt_upk_0.282843/tone.dat build/demo/waveforms.png
 
 lock:
 	signoff lock

@@ -31,12 +31,13 @@ Stops (exit 1) on a failed simulation, a missing file or figure, or a non-finite
 import argparse
 import math
 import os
-import re
-import resource
 import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_cmd as mc  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PROG = "closedform_cmd.py"
@@ -44,6 +45,7 @@ OSDI = os.path.join(ROOT, "build", "model", "rebrail.osdi")
 VA = os.path.join(ROOT, "model", "rebrail.va")
 GEN = os.path.join(ROOT, "tests", "cases", "gauss_audio.py")
 RLOAD = 8.0
+mc.PROG = PROG           # the model bench's runner reports errors under this script's name
 FS = 48000.0
 CREST_DB = 15.0
 
@@ -120,39 +122,18 @@ echo "npts = $&npts"
 .endc
 .end
 """
-    path = os.path.join(sdir, f"{name}.sp")
-    with open(path, "w") as fh:
+    with open(os.path.join(sdir, f"{name}.sp"), "w") as fh:
         fh.write(deck)
-    log = os.path.join(sdir, f"{name}.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as fh:
-        rc = subprocess.run(["ngspice", "-b", path], cwd=sdir, stdout=fh,
-                            stderr=subprocess.STDOUT).returncode
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log) as fh:
-        text = fh.read()
-    bad = re.search(r"^\s*Error|simulation interrupted|aborted|fatal|Timestep too small"
-                    r"|failed!|no such vector", text, re.I | re.M)
-    if rc != 0 or bad:
-        die(f"ngspice failed on {name}.sp (exit {rc}{': ' + bad.group(0) if bad else ''}); "
-            f"see {log}")
-    got = {}
-    for key in ("e_out", "e_vdd", "e_vsup", "e_dvdd", "vs_max", "vs_min", "npts"):
-        vals = re.findall(rf"^{key} = (\S+)\s*$", text, re.M)
-        if len(vals) != 1:
-            die(f"{name}: {key} printed {len(vals)} times")
-        try:
-            got[key] = float(vals[0])
-        except ValueError:
-            die(f"{name}: {key} = {vals[0]} is not a number")
-        if not math.isfinite(got[key]):
-            die(f"{name}: {key} is not finite")
+    # the model bench's runner and reader: ngspice on one thread, any error stops the run,
+    # each echoed figure once and finite
+    text, cpu = mc.Runner(sdir, None, None, False).run(name)
+    got = mc.echoed(text, ("e_out", "e_vdd", "e_vsup", "e_dvdd", "vs_max", "vs_min", "npts"),
+                    name)
     e_in = got["e_vdd"] + got["e_vsup"] + got["e_dvdd"]
     if e_in <= 0 or got["e_out"] <= 0:
         die(f"{name}: non-positive energy")
     if got["npts"] < nsamp:
         die(f"{name}: {got['npts']:.0f} time points for {nsamp} samples")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return got["e_out"] / e_in * 100.0, got, cpu
 
 

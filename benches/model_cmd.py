@@ -434,6 +434,33 @@ set num_threads=1
 """
 
 
+def tone_control(tran, dat):
+    """The .control lines of a model run on a tone: benches/thd80.sp's transient TRAN, then
+    the columns that benches/thd.py reads, written to DAT on the linearized grid."""
+    cols = "outp outn inp inn vsup selp_exp seln_exp vddv dvddv ivdd idvdd ivsup reqhi"
+    return f"""\
+save v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
+* the transient of benches/thd80.sp (from the model's own operating point)
+{tran}
+linearize v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
+let outp = v(outp)
+let outn = v(outn)
+let inp = v(inp)
+let inn = v(inn)
+let vsup = v(vsup)
+let selp_exp = v(selp_exp)
+let seln_exp = v(seln_exp)
+let vddv = v(vdd)
+let dvddv = v(dvdd)
+let ivdd = -i(vdd)
+let idvdd = -i(vdvdd)
+let ivsup = i(vsupm)
+let reqhi = v(req_hi)
+set wr_singlescale
+set wr_vecnames
+wrdata {dat} {cols}"""
+
+
 def tone_80(deck_text):
     """u at the pins of benches/thd80.sp's tone in steady state: the source's peak through
     the 15.9 Hz high-pass of the 0.5 uF coupling capacitor and the 20 kohm input
@@ -524,28 +551,7 @@ def main():
     drive = (f"* u at the pins: benches/thd80.sp's tone after its input network\n"
              f"Binp inp 0 V = {upin:.8g} * sin(2 * pi * {f:g} * time)\n"
              f"Binn inn 0 V = -{upin:.8g} * sin(2 * pi * {f:g} * time)")
-    cols = "outp outn inp inn vsup selp_exp seln_exp vddv dvddv ivdd idvdd ivsup reqhi"
-    control = f"""\
-save v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
-* the transient of benches/thd80.sp (from the model's own operating point)
-{tran}
-linearize v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
-let outp = v(outp)
-let outn = v(outn)
-let inp = v(inp)
-let inn = v(inn)
-let vsup = v(vsup)
-let selp_exp = v(selp_exp)
-let seln_exp = v(seln_exp)
-let vddv = v(vdd)
-let dvddv = v(dvdd)
-let ivdd = -i(vdd)
-let idvdd = -i(vdvdd)
-let ivsup = i(vsupm)
-let reqhi = v(req_hi)
-set wr_singlescale
-set wr_vecnames
-wrdata model80.dat {cols}"""
+    control = tone_control(tran, "model80.dat")
     r.deck("model80", "model on the 80 mW record of benches/thd80.sp",
            model_body(mline, rail, drive, control, vdd, dvdd), kit=False)
     _, cpu_m80 = r.run("model80")

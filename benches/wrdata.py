@@ -13,11 +13,14 @@ def die(prog, msg):
     sys.exit(1)
 
 
-def load(prog, name, need):
-    """Columns of NAME in $SIGNOFF_DIR (else the working directory), by lower-case
-    header name. A missing file, a missing column in NEED, a header that does not match
-    the data, or a non-finite value stops the script."""
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+def load(prog, name, need, folder=None):
+    """Columns of NAME in FOLDER (default $SIGNOFF_DIR, else the working directory), by
+    lower-case header name; a file of one data row is read as one row. A missing file, a
+    missing column in NEED, a header that does not match the data, or a non-finite value
+    stops the script."""
+    if folder is None:
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, name)
     if not os.path.exists(path):
         die(prog, f"{path} not found")
     with open(path) as fh:

@@ -47,6 +47,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+from wrdata import load  # noqa: E402
+
 SCRIPT = "docs/curves.py"
 PNG_MAX = 150 * 1024
 RLOAD = 8.0
@@ -115,20 +118,9 @@ def run_dirs(pattern, least):
 
 
 def load_cols(path, cols):
-    if not os.path.exists(path):
-        die(f"{path} not found")
-    with open(path) as fh:
-        head = [h.lower() for h in fh.readline().split()]
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(head):
-        die(f"{path}: {data.shape} does not match header {head}")
-    if not np.all(np.isfinite(data)):
-        die(f"{path}: non-finite values")
-    out = {h: data[:, i] for i, h in enumerate(head)}
-    for c in cols:
-        if c not in out:
-            die(f"{path}: column {c} missing")
-    return out
+    """Columns of one wrdata file (benches/wrdata.py's reader: a missing file or column or a
+    non-finite value stops the script)."""
+    return load("curves.py", os.path.basename(path), cols, os.path.dirname(path))
 
 
 class Record:

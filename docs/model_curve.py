@@ -70,27 +70,7 @@ def main():
         rail_arg = "low" if upin < vth else "high"
         drive = (f"Binp inp 0 V = {upin:.8g} * sin(2 * pi * {f:g} * time)\n"
                  f"Binn inn 0 V = -{upin:.8g} * sin(2 * pi * {f:g} * time)")
-        cols = "outp outn inp inn vsup selp_exp seln_exp vddv dvddv ivdd idvdd ivsup reqhi"
-        control = f"""\
-save v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
-{tran}
-linearize v(outp) v(outn) v(inp) v(inn) v(vsup) v(selp_exp) v(seln_exp) v(req_hi) v(vdd) v(dvdd) i(vdd) i(vdvdd) i(vsupm)
-let outp = v(outp)
-let outn = v(outn)
-let inp = v(inp)
-let inn = v(inn)
-let vsup = v(vsup)
-let selp_exp = v(selp_exp)
-let seln_exp = v(seln_exp)
-let vddv = v(vdd)
-let dvddv = v(dvdd)
-let ivdd = -i(vdd)
-let idvdd = -i(vdvdd)
-let ivsup = i(vsupm)
-let reqhi = v(req_hi)
-set wr_singlescale
-set wr_vecnames
-wrdata level{k}.dat {cols}"""
+        control = mc.tone_control(tran, f"level{k}.dat")
         runner.deck(f"level{k}", f"model at u peak {upin:.5g} V, 1 kHz",
                     mc.model_body(mline, rail, drive, control, vdd, dvdd), kit=False)
         runner.run(f"level{k}")

@@ -18,30 +18,13 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from wrdata import load  # noqa: E402
+
 
 def die(msg):
     print(f"psrr.py: error: {msg}")
     sys.exit(1)
-
-
-def load(folder, name, need):
-    """Columns of one wrdata file (header line, then rows; one row is read as one); a
-    missing file or column, or a non-finite value, stops the script."""
-    path = os.path.join(folder, name)
-    if not os.path.exists(path):
-        die(f"{path} not found")
-    with open(path) as fh:
-        head = [h.lower() for h in fh.readline().split()]
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(head):
-        die(f"{path}: {data.shape} does not match header {head}")
-    if not np.all(np.isfinite(data)):
-        die(f"{path}: non-finite values")
-    cols = {h: data[:, i] for i, h in enumerate(head)}
-    for col in need:
-        if col not in cols:
-            die(f"{path}: column {col} missing")
-    return cols
 
 
 def main():
@@ -59,7 +42,8 @@ def main():
     print(f"op_outp_v = {vop[0]:.5g}")
     print(f"op_outn_v = {vop[1]:.5g}")
     for sup in ("vdd", "vsup"):
-        c = load(folder, f"psrr_{sup}.dat", ("frequency", "op_re", "op_im", "on_re", "on_im"))
+        c = load("psrr.py", f"psrr_{sup}.dat", ("frequency", "op_re", "op_im", "on_re", "on_im"),
+                 folder)
         for tag, f in (("217", 217.0), ("1k", 1000.0)):
             hit = np.flatnonzero(np.abs(c["frequency"] - f) < 1e-6)
             if len(hit) != 1:

@@ -122,9 +122,11 @@ Two commands do all set-up on a fresh machine and run the work:
     make setup demo     # the main job: the channel at 10 mW and 80 mW at tt
     make setup test     # the tests: the controller's own test, the mult check and both signoff runs
 
-`make demo` draws and extracts the processor (`make layout`), runs the benches `thd10`
-and `thd80` at tt, prints THD, the output DC of each mode and the expanded-to-linear gain
-ratio, and writes `build/demo/waveforms.png`. `make test` is what `.ci/run` calls: the
+`make demo` draws and extracts the processor (`make layout`), runs the tone deck of `thd10`
+and `thd80` at 10 mW and 80 mW at tt (bench `thd_pwr` of `signoff/curves.toml`, which has no
+rows, so a pending own row does not stop the demo; a failed simulation does), prints THD,
+the output DC of each mode and the expanded-to-linear gain ratio, and writes
+`build/demo/waveforms.png`. `make test` is what `.ci/run` calls: the
 controller's own test, the mult check, `signoff run signoff/processor.toml` (the drawn
 processor: drc, lvs, pex and its threshold row) and `signoff run signoff/rebrail.toml` (every
 row of the channel with the processor extracted, the model's rows, the controller's flow and

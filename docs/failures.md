@@ -344,3 +344,36 @@ that were tried and not kept are listed with the failure they belong to.
   a first look) gave offsets of -3.5 to 7.1 mV (sigma 4.1 mV), idle power 9.1 to 10.9 mW, and
   differential steps of 23 to 395 mV through power-up and power-down: with mismatch the two
   halves start and stop at different moments; the channel has no mute. Left open (row click).
+
+## The model, the controller's flow and the datasheet
+
+- **The model's stepping-tone run stopped with "timestep too small" 2.2 s into the record.**
+  Cause: the step failed on the rail source's delay node as first written; the failing form
+  was replaced, not analysed further. Fix: the delay and the edge rewritten as slew-limited
+  followers, dy/dt = x / (tau sqrt(x^2 + w_f^2)); the release of the decay hold was then
+  sharpened so that the 5 us delay holds on the falling edge too (docs/model.md, "Rail
+  source"). Run: the bench model at tt.
+- **A closed-form record as an ngspice PWL source took 10.5 minutes.** Cause: a PWL of 400,000
+  points is searched at every step. Fix: an XSPICE filesource with amplstep, about 2 s. Run:
+  closedform at tt.
+- **The flow's layout broke the kit's Magic rules (24 licon.8a errors) while the router's DRC
+  was clean.** Cause: the flow platform's own GDS of four cells (a2111oi_0, buf_16,
+  clkdlybuf4s15_1, clkdlybuf4s18_1) breaks licon.8a; the kit's GDS of the same cells is clean,
+  and the router does not look inside cells; the flow had used clkdlybuf4s15_1 as its port
+  buffers. Fix: the four cells in DONT_USE_CELLS (flow/config.mk); 0 errors. Run: the bench
+  flow.
+- **The shared wrdata reader (benches/wrdata.py) failed on a file of one data row** (found in
+  the curve work, which also found that ngspice's `ac lin 2 217 1000` writes one point only).
+  Cause: numpy read one row as a 1-D array. Fix: ndmin=2 in the reader, which psrr.py and
+  docs/curves.py now share instead of copies of their own; the supply-rejection deck asks
+  `ac lin 3`. Run: psrr.py over the psrr run folder at tt again after the change (same
+  figures), and docs/curves.py (the same PNGs, byte for byte).
+- **The onset rows ran at tt only for a CPU cost that was no longer true.** Cause: the reason
+  (about 10 minutes a run) was measured on an earlier deck; the shortened benches take 1.7 and
+  0.9 CPU-minutes at tt. Fix: the rows run at every corner again. Run: onset and onset1k at
+  slow and fast, and the sign-off run.
+- **`make demo`, one of the README's two set-up commands, stopped with exit 2.** Cause: it ran
+  `signoff sim signoff/rebrail.toml thd10 thd80`, which exits 1 when a row is missed, and
+  thd80 carries the own row mode_departure, pending. Fix: the demo runs the same tone deck as
+  the bench thd_pwr of signoff/curves.toml (no rows) at 10 and 80 mW; a failed simulation or
+  post script still stops it. Run: `make demo` (exit 0, THD 0.021 % and 0.0082 %).
