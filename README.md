@@ -36,8 +36,9 @@ other clamps at 0.2 V, and REQ_HI asks for the high rail. The differential outpu
 Figures from the sign-off run (`make test` of commit cf49059 on 8 cores, 2026-12-22, 727 s
 and 84 CPU-minutes: `signoff run signoff/processor.toml` beside `signoff run
 signoff/rebrail.toml`, every channel bench on the drawn and extracted processor;
-`build/signoff/rebrail/spec/values.csv`; the commits after it change documents only), each
-row at each corner. The datasheet, `docs/datasheet.md`, gives every row with its margin, the
+`build/signoff/rebrail/spec/values.csv`; the commits after it change documents, the demo
+target and how the scripts share code: the benches model and closedform, rerun after that,
+printed the same figures), each row at each corner. The datasheet, `docs/datasheet.md`, gives every row with its margin, the
 curves and the measured statements. tt: typical, 27 C, VDD 3.3 V; slow: ss, -40 C, VDD 3.0 V, high R and C; fast:
 ff, 85 C, VDD 3.6 V, low R and C. Every row below ran with the processor extracted
 (capacitance only) beside the schematic bias and power amplifiers, which are not drawn;
