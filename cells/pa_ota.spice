@@ -3,12 +3,17 @@
 * Stage 2 (VSUP): two skewed NMOS pairs (V1 against VR2, 40 uA tails), non-inverting: V1 up
 *   raises the current sourced into B (MN's gate) and lowers the current sunk from A (MP's
 *   gate). Its active loads are diode-like: MNB1 on B, and on A the loop MPB1 -> X -> MXO -> Z
-*   -> MZO; they mirror the quiescent current into MN and MP, and each is limited to 2 x its
-*   idle current so that A can fall to 0.1 V and B rise to VSUP - 0.1 V at full drive.
-*   Quiescent output current 2.2 mA at tt, low rail (pa_dc).
+*   -> MZO; they mirror the path currents into MN and MP, and each is limited to about 2 x
+*   its idle current so that A can fall to 0.1 V and B rise to VSUP - 0.1 V at full drive.
+* Quiescent current: held by a loop (the last section), which senses the smaller of MP's and
+*   MN's currents and holds it against a threshold-referenced current by adding a common
+*   current to both stage-2 paths: 2.19 / 2.13 / 2.16 mA at slow / tt / fast on the low rail
+*   and 2.36 mA on the high rail at tt (open-loop before: 1.42 / 2.29 / 3.42 mA, 3.9 mA high).
+*   The limiters still idle near their old points (MXO at 41 mV, MNB2 at 37 mV at tt, pa_dc);
+*   the loop, not they, sets the quiescent current.
 * Stage 3 (VSUP): unit-array MP (from VSUP) and MN (to GND).
 * Compensation: nested Miller, outer CM1 (MIM, 8.9 pF) from OUT to V1 through RZ (5 kohm) with
-*   CZ (4.5 pF) across it; the inner Miller capacitors are the gate-drain capacitances of MP
+*   CZ (6 pF) across it; the inner Miller capacitors are the gate-drain capacitances of MP
 *   and MN.
 * IB1, IB2: the constant-gm bias cell sinks about 10 uA from each at tt (7.3 uA at slow, 13.9 uA at fast,
 *   bench bias_start); closed here by PMOS diodes from VDD. Every current below scales with it; the
@@ -116,9 +121,11 @@ XMPCB V1 VCP PB VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.
 
 *** stage 2 (VSUP): non-inverting class-AB driver ***
 * Two skewed NMOS pairs compare V1 with VR2, one for each output gate. In each pair the device
-* that feeds its gate's path is 1/4 the width of its partner, so at idle it carries about 1/5 of
-* the tail (7 uA) and its path can swing from 0 to 5 x idle: room for a 2 x limiter on each gate's
-* load, far enough from idle that the loads' mirrors stay out of deep triode.
+* that feeds its gate's path is 1/7 the width of its partner, so at idle it carries about 1/8 of
+* the tail (4.8 uA at tt) and the quiescent loop adds 2.6 uA to each path diode (1.8 to 3.1 uA
+* over the corners): each path idles near 7 uA as before (1/4 width, 1/5 of the tail, without
+* the loop) and still swings to the whole tail at full drive. The pairs alone give less than
+* the loop's target at every corner, so the loop never has to take current away.
 * VR2: replica at 10 x the pair devices' density: the tail nodes sit about n kT/q ln 10 up
 * (pa_dc: 0.10 V at ss -40 C, 0.13 V at tt, 0.14 V at ff 85 C), enough for the weak-inversion tails
 * and low enough for the pairs' drains (0.25 V up at ss -40 C, VSUP 1.4 V, idle).
@@ -127,10 +134,10 @@ XMR2 VR2 VR2 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 ad={5*0.29} as={5*0.29
 XM2TA TA VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 mult=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ tail of pair A, 40 uA
 XM2TB TB VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 mult=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ tail of pair B, 40 uA
 * pair A: M2A1 (VR2, W=40) feeds the A path, M2A2 (V1, W=160) dumps to VSUP; about 7 / 33 uA idle (0.2 uA/um)
-XM2A1 DA VR2 TA GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair A, path side (1/4 width)
+XM2A1 DA VR2 TA GND sky130_fd_pr__nfet_g5v0d10v5 W=23 L=1 ad={23*0.29} as={23*0.29} pd={2*(23+0.29)} ps={2*(23+0.29)} $ pair A, path side (1/7 width: the pair alone gives less idle than the quiescent loop's target)
 XM2A2 VSUP V1 TA GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 mult=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair A, dump side
 * pair B: M2B1 (V1, W=40) feeds the B path, M2B2 (VR2, W=160) dumps to VSUP
-XM2B1 DB V1 TB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair B, path side (1/4 width)
+XM2B1 DB V1 TB GND sky130_fd_pr__nfet_g5v0d10v5 W=23 L=1 ad={23*0.29} as={23*0.29} pd={2*(23+0.29)} ps={2*(23+0.29)} $ pair B, path side (1/7 width)
 XM2B2 VSUP VR2 TB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 mult=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair B, dump side
 * PMOS diodes on VSUP, L=1 (L = 0.5 lowers Vsg but its channel-length modulation at VSUP 3.3 V doubles
 * the high-rail quiescent current, pa_dc). DA: W=240 (0.03 uA/um at idle: low Vsg keeps pair A's drain
@@ -190,5 +197,77 @@ XCM1 OUT NZ1 sky130_fd_pr__cap_mim_m3_1 w=66.5 l=66.5 $ outer Miller, about 8.9 
 * lead near 7 MHz: without it the unloaded loop (bridge common mode at idle) rises back over 0 dB
 * at 8 to 13 MHz (pm_bridge, state 2)
 XRZ1 NZ1 V1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, Rz
-XCZ NZ1 V1 sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4 $ across Rz, about 4.5 pF
+XCZ NZ1 V1 sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ across Rz, about 6 pF (4.5 pF before the quiescent loop: the unloaded bridge loop at fast then had 5.7 dB of gain margin at 2.16 mA, pm_bridge state 2; 6 pF: 6.5 dB, pm worst 47.9 deg; 8 pF: 7.3 dB but 45.9 deg)
+
+*** quiescent-current loop (VDD; review of the built specification, B2) ***
+* The smaller of the two output currents is sensed and held against a reference current, a
+* minimum selector in current mode (one-amplifier runs with the bias cell, schematic):
+*   IP = I(MP) / 400 (XMSP1, XMSP2: copies of the X diode, which carries MPB1's 1/37 of MP)
+*   IN = I(MN) / 400 nominal (XMSN: a 20/0.5 unit of MN with its gate on B, cascoded)
+*   into QE: IREF + (IP - IN)+ - IP = IREF - min(IP, IN)
+* QE integrates the error on CE; a degenerated PMOS pair turns QE into IC, a common current
+* sunk from both stage-2 path diodes (DA and DB): more IC turns both output devices further on.
+* At idle IP = IN, so the quiescent current is IREF times the sense ratio; through a tone the
+* device that would turn off is held near the same current (it is the smaller one).
+* The stage-2 pairs alone give less than the target at every corner (path device 1/7 of its
+* partner: 0.69 / 1.05 / 1.49 mA at slow / tt / fast), so IC stays positive: 3.1 / 2.6 /
+* 1.8 uA at each path diode at idle. Held quiescent current 2.19 / 2.13 / 2.16 mA at slow / tt /
+* fast (was 1.42 / 2.29 / 3.42 mA with the open-loop chain); idle bench 8.72 / 9.70 / 11.18 mW.
+* Reference: IREF from a threshold-referenced current, Vgs of MQ1 across RQ: MQ1's threshold
+* falls as RQ falls (fast: hot, ff, low resistors), so the current is flat: 8.82 / 8.57 / 8.60 uA
+* at slow / tt / fast (fast-to-tt 1.00); the constant-gm bias cell's is 1.35.
+* Sense ratios are not equal at every corner (MN's copy reads 1/450 to 1/560: its drain sits
+* at VCN - Vgs, 0.3 to 0.57 V, against MN's 0.7 V), so at idle the loop holds min(IP, IN) = IN.
+* Bandwidth: set by CE (about 10 pF) and the 100 kohm degeneration, well below the main loop's
+* crossover: with CE at 1.8 pF and 5 kohm the loop coupled into the heavy-drive states (pm
+* state 5 at fast 33 deg); doubling CE again changed no margin (pm, pm_bridge at fast).
+* Without VDD every device here is off and IC is zero.
+* reference: MQ1 biased by IB2 (the constant-gm current), MQ2 follows so RQ carries Vgs(MQ1)/RQ
+XMB2Q QD IB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ 10 uA bias of MQ1 (mirror of IB2)
+XMQ1 QD QS GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 m=5 mult=5 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ Vgs device, wide (low overdrive) so Vgs stays near Vth: 40/2 alone gave 9.53 / 9.62 / 10.07 uA
+XMQ2 QP QD QS GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ follower into RQ; QD at 1.9 to 2.2 V leaves the bias mirror 0.8 V at slow, VDD 3.0
+XCQ QD GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF: dominant pole of the MQ1-MQ2 loop (QS, a low-impedance node, is the second)
+XMPQ QP QP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ reference diode, 8.6 uA
+* RQ: 18 units of 5 kohm (90 kohm): Vgs(MQ1) / RQ = 8.6 uA
+XRQ1 QS QR1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 1/18
+XRQ2 QR1 QR2 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 2/18
+XRQ3 QR2 QR3 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 3/18
+XRQ4 QR3 QR4 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 4/18
+XRQ5 QR4 QR5 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 5/18
+XRQ6 QR5 QR6 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 6/18
+XRQ7 QR6 QR7 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 7/18
+XRQ8 QR7 QR8 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 8/18
+XRQ9 QR8 QR9 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 9/18
+XRQ10 QR9 QR10 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 10/18
+XRQ11 QR10 QR11 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 11/18
+XRQ12 QR11 QR12 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 12/18
+XRQ13 QR12 QR13 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 13/18
+XRQ14 QR13 QR14 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 14/18
+XRQ15 QR14 QR15 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 15/18
+XRQ16 QR15 QR16 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 16/18
+XRQ17 QR16 QR17 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 17/18
+XRQ18 QR17 GND GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 18/18
+* error node QE
+XMQR QE QP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4.2 L=1 ad={4.2*0.29} as={4.2*0.29} pd={2*(4.2+0.29)} ps={2*(4.2+0.29)} $ IREF 4.4 to 4.6 uA (0.42 of the reference): sets the held quiescent current
+XMSP2 QE X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=7.4 L=1 ad={7.4*0.29} as={7.4*0.29} pd={2*(7.4+0.29)} ps={2*(7.4+0.29)} $ IP out of QE: 7.4/80 of the X diode; QE (0.5 to 1.7 V) near X's level keeps the copy at X's Vds
+XMSP1 QSPC X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=7.4 L=1 ad={7.4*0.29} as={7.4*0.29} pd={2*(7.4+0.29)} ps={2*(7.4+0.29)} $ IP out of QM, the same copy
+XMSPC QM VCN QSPC GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ cascode: XMSP1's drain near XMSP2's, not at QM (1.8 to 2.7 V)
+XMSN QSNC B GND GND sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ IN: one 20/0.5 unit of MN (400 units), gate B
+XMSNC QPN VCN QSNC GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ cascode: MN's copy at 0.3 to 0.6 V drain, not at QPN (L = 0.5: drain-induced barrier lowering)
+XMPN1 QPN QPN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ IN diode
+XMPN2 QM QPN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ IN into QM, where XMSP1 takes IP
+XMDXP QM QM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ carries (IP - IN)+; off (QM up) when IN > IP
+XMDXE QE QM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ (IP - IN)+ into QE, so QE sees IP - min
+XCE QE GND sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF: the integrator, the loop's dominant pole
+* QE to IC: PMOS pair (tail from the reference, 8.6 uA), each side degenerated by 100 kohm
+XMCT QCT QP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ pair tail, 8.6 uA (flat, so QE's balance sits mid-range at every corner)
+XRC1A QCT QCR1 GND sky130_fd_pr__res_high_po w=1.41 l=204.9 $ 50 kohm, degeneration of XMC1 (1/2)
+XRC1B QCR1 QCS1 GND sky130_fd_pr__res_high_po w=1.41 l=204.9 $ 50 kohm, degeneration of XMC1 (2/2)
+XRC2A QCT QCR2 GND sky130_fd_pr__res_high_po w=1.41 l=204.9 $ 50 kohm, degeneration of XMC2 (1/2)
+XRC2B QCR2 QCS2 GND sky130_fd_pr__res_high_po w=1.41 l=204.9 $ 50 kohm, degeneration of XMC2 (2/2)
+XMC1 GND QE QCS1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ pair, QE side: QE up steers the tail to XMC2
+XMC2 QIC VR2 QCS2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ pair, reference side on VR2 (1 V)
+XMNCD QIC QIC GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ IC diode
+XMSCA DA QIC GND GND sky130_fd_pr__nfet_g5v0d10v5 W=7 L=2 ad={7*0.29} as={7*0.29} pd={2*(7+0.29)} ps={2*(7+0.29)} $ IC into the A path (0.7 of the diode: balance near half the tail)
+XMSCB DB QIC GND GND sky130_fd_pr__nfet_g5v0d10v5 W=6.1 L=2 ad={6.1*0.29} as={6.1*0.29} pd={2*(6.1+0.29)} ps={2*(6.1+0.29)} $ IC into the B path, 0.87 of XMSCA: the B path's gain to the output is 1.15 times the A path's, so IC moves both output currents alike
 .ends pa_ota
