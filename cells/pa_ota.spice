@@ -12,7 +12,8 @@
 *   and MN.
 * IB1, IB2: the constant-gm bias cell sinks about 10 uA from each at tt (7.3 uA at slow, 13.9 uA at fast,
 *   bench bias_start); closed here by PMOS diodes from VDD. Every current below scales with it; the
-*   figures beside the devices are at 10 uA. Sized at the slow corner's current: the VCP drop (below).
+*   figures beside the devices are at 10 uA. The PMOS cascodes' bias VCP is a replica of the load
+*   mirror (below), so it follows the current at every corner.
 * Noise (pa_noise, closed loop gain 4, 20 Hz..20 kHz at OUT): the kit's flicker noise of the 5 V
 *   devices dominates; a current source's drain flicker noise falls as 1/L^2 at a given current, so
 *   the folding sinks are L = 8 and the loads L = 4, and the input pair is 280 um wide (gate
@@ -38,6 +39,8 @@ XMNR VN1 VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=2 mult=2 ad={15*0.2
 * VCN = Vgs + 10 uA x 55 kohm: the folding nodes sit about 0.39 V above GND at tt (0.35 V at ff 85 C,
 * 0.25 V at ss with IB 6 uA), so the L = 8 folding sinks stay saturated (pa_noise sat_sink_mv >= 117 mV
 * at tt, ss, ff, ss with 6 uA and ff with 16 uA) and the NMOS cascodes keep >= 0.22 V over Vdsat (sat_ncas_mv)
+* Kept as it is after B5: with the bias cell's own current (bench pa_sat) the NMOS cascodes keep 459 / 652 /
+* 292 mV over Vdsat and the folding sinks 197 / 161 / 218 mV at tt / slow / fast.
 XMNC1 NC1 NC1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ replica of the NMOS cascodes at 10 uA
 XRCN1 VCN NCA GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 1/11
 XRCN2 NCA NCB GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 2/11
@@ -50,43 +53,21 @@ XRCN8 NCG NCH GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN li
 XRCN9 NCH NCI GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 9/11
 XRCN10 NCI NCJ GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 10/11
 XRCN11 NCJ NC1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 11/11
-* VCP = VDD - Vsg - IB x 150 kohm for the PMOS cascodes, sized at the slow corner's bias current
-* (7.3 uA from the constant-gm bias: a 1.1 V drop there): the loads keep about 1.1 V and the cascodes'
-* Vsd stays near 0.6 V at ss -40 C, where the kit's impact-ionisation current (isub, strong at -40 C)
-* no longer loads V1. With 110 kohm (sized for a flat 10 uA) the drop at slow was 0.8 V, the cascodes'
-* isub lowered stage 1's gain and the expanded-to-linear gain ratio read 2.0033 at slow (modes; 2.0012
-* with 150 kohm). At fast (13.9 uA, low R) the drop is about 1.9 V and VCP about 0.8 V.
-XMPC0 NP1 NP1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ replica of the PMOS loads at 10 uA (L = 4 as the loads; loads run 0.75 uA/um)
-XRCP1 NP1 NPX1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 1/30
-XRCP2 NPX1 NPX2 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 2/30
-XRCP3 NPX2 NPX3 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 3/30
-XRCP4 NPX3 NPX4 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 4/30
-XRCP5 NPX4 NPX5 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 5/30
-XRCP6 NPX5 NPX6 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 6/30
-XRCP7 NPX6 NPX7 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 7/30
-XRCP8 NPX7 NPX8 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 8/30
-XRCP9 NPX8 NPX9 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 9/30
-XRCP10 NPX9 NPX10 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 10/30
-XRCP11 NPX10 NPX11 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 11/30
-XRCP12 NPX11 NPX12 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 12/30
-XRCP13 NPX12 NPX13 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 13/30
-XRCP14 NPX13 NPX14 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 14/30
-XRCP15 NPX14 NPX15 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 15/30
-XRCP16 NPX15 NPX16 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 16/30
-XRCP17 NPX16 NPX17 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 17/30
-XRCP18 NPX17 NPX18 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 18/30
-XRCP19 NPX18 NPX19 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 19/30
-XRCP20 NPX19 NPX20 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 20/30
-XRCP21 NPX20 NPX21 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 21/30
-XRCP22 NPX21 NPX22 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 22/30
-XRCP23 NPX22 NPX23 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 23/30
-XRCP24 NPX23 NPX24 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 24/30
-XRCP25 NPX24 NPX25 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 25/30
-XRCP26 NPX25 NPX26 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 26/30
-XRCP27 NPX26 NPX27 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 27/30
-XRCP28 NPX27 NPX28 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 28/30
-XRCP29 NPX28 NPX29 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 29/30
-XRCP30 NPX29 VCP GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 30/30
+* VCP: wide-swing bias of the PMOS cascodes from a replica of one side of the load mirror (design
+* review B5). MLR is a replica load whose gate sits at VCP, so it runs in triode; MCR, a diode-connected
+* replica of the cascodes (own well, body at source, as they are), sits on it, and XMNS1 sinks 1 x IB
+* from the branch. VDD - VCP = Vsd(MLR) + Vsg(MCR), and with MCR at the cascodes' current density the
+* loads then sit at Vsd(MLR): W/L of MLR sets it, and in triode Vsd(MLR) grows with sqrt(I / k) as the
+* loads' Vdsat does, so the loads' margin follows their Vdsat over the corners. W = 6.5 L = 8 puts
+* the loads' Vsd at 0.52 / 0.74 / 0.98 V at slow / tt / fast and balances the two margins it trades:
+* the loads' (Vsd - Vdsat, least at slow) against cascode A's (Vsg(load) - Vsd(load) - Vdsat, least
+* at fast), both near 230 mV at their worst (bench pa_sat, every corner; the loads' Vdsat is 0.29 /
+* 0.40 / 0.51 V). VCP sits at 1.14 / 1.33 / 1.48 V: the sink keeps over 1 V above its Vdsat.
+* Was: VCP = VDD - Vsg - IB x 150 kohm (a diode and 30 res_high_po units): IB x R grew with the
+* temperature and the resistance, the sink ran out of headroom and held VCP near 0.25 V at every
+* corner, cascode A in triode at tt and fast and the mirror's loads at unequal Vsd (B5).
+XMLR PR VCP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6.5 L=8 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)} $ replica load in triode, gate at VCP: its Vsd (0.51 V slow, 0.96 V fast) is the loads' Vsd
+XMCR VCP VCP PR PR sky130_fd_pr__pfet_g5v0d10v5 W=20 L=2 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ replica cascode, diode, body at source as the cascodes; W=20 at 10 uA is near their density (W=40 at 15 uA)
 XMNS1 VCP VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=2 mult=2 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} $ 10 uA sink of the VCP branch (unit of VN1)
 
 *** stage 1 (VDD): PMOS-input folded cascode ***
@@ -108,11 +89,18 @@ XMFB FB VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=9 mult=9 ad={15*0.29
 XMCA OA VCN FA GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ cascode A, 15 uA
 XMCB V1 VCN FB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ cascode B, 15 uA
 * PMOS cascoded load mirror (low-voltage): loads W=10 L=4 m=2 at 15 uA (L = 4 for flicker noise: 3.6 uV
-* each at OUT, was 6.7 uV at L = 2; L = 6 would cost the mirror pole more phase), cascodes W=40 L=2
+* each at OUT, was 6.7 uV at L = 2; L = 6 would cost the mirror pole more phase), cascodes W=40 L=2.
+* The cascodes sit in wells of their own, body at source: the kit's impact-ionisation current (drain to
+* body, strong at ss -40 C: about 0.2 uA at 1.4 V of Vsd and 14 uA) then returns through the source into
+* the load, which fixes the sum, so it no longer loads V1 directly. With the body at VDD the wide-swing
+* bias (1.5 V on cascode B at slow, 0.22 uA of isub) left stage 1 58 dB of gain at slow (73 dB before
+* B5, 91 dB at tt); with the body at source 92 dB (exploration decks of pa_sat's circuit, gain from an
+* .ac at 10 Hz). Their well-to-substrate capacitance hangs on PA and PB, low-impedance nodes (1/gm of a
+* cascode), and is not in the schematic.
 XMLA PA OA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 m=2 mult=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ load A (mirror input), 15 uA
 XMLB PB OA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 m=2 mult=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ load B (mirror output), 15 uA
-XMPCA OA VCP PA VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS cascode A
-XMPCB V1 VCP PB VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS cascode B; V1 = stage-1 output
+XMPCA OA VCP PA PA sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS cascode A, own well (body at source)
+XMPCB V1 VCP PB PB sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS cascode B, own well (body at source); V1 = stage-1 output
 
 *** stage 2 (VSUP): non-inverting class-AB driver ***
 * Two skewed NMOS pairs compare V1 with VR2, one for each output gate. In each pair the device
