@@ -13,7 +13,7 @@
 *   the loop, not they, sets the quiescent current.
 * Stage 3 (VSUP): unit-array MP (from VSUP) and MN (to GND).
 * Compensation: nested Miller, outer CM1 (MIM, 8.9 pF) from OUT to V1 through RZ (5 kohm) with
-*   CZ (6 pF) across it; the inner Miller capacitors are the gate-drain capacitances of MP
+*   CZ (7 pF) across it; the inner Miller capacitors are the gate-drain capacitances of MP
 *   and MN.
 * IB1, IB2: the constant-gm bias cell sinks about 10 uA from each at tt (7.3 uA at slow, 13.9 uA at fast,
 *   bench bias_start); closed here by PMOS diodes from VDD. Every current below scales with it; the
@@ -185,7 +185,7 @@ XCM1 OUT NZ1 sky130_fd_pr__cap_mim_m3_1 w=66.5 l=66.5 $ outer Miller, about 8.9 
 * lead near 7 MHz: without it the unloaded loop (bridge common mode at idle) rises back over 0 dB
 * at 8 to 13 MHz (pm_bridge, state 2)
 XRZ1 NZ1 V1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, Rz
-XCZ NZ1 V1 sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8 $ across Rz, about 6 pF (4.5 pF before the quiescent loop: the unloaded bridge loop at fast then had 5.7 dB of gain margin at 2.16 mA, pm_bridge state 2; 6 pF: 6.5 dB, pm worst 47.9 deg; 8 pF: 7.3 dB but 45.9 deg)
+XCZ NZ1 V1 sky130_fd_pr__cap_mim_m3_1 w=59.2 l=59.2 $ across Rz, about 7 pF (4.5 pF before the quiescent loop: the unloaded bridge loop at fast then had 5.7 dB of gain margin at 2.16 mA, pm_bridge state 2; with the wide-swing cascode bias, at fast: 6 pF 6.0 dB and pm worst 49.2 deg, 7 pF 6.5 dB and 48.2 deg, 8 pF 6.8 dB and 47.2 deg)
 
 *** quiescent-current loop (VDD; review of the built specification, B2) ***
 * The smaller of the two output currents is sensed and held against a reference current, a
