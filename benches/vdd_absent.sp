@@ -13,12 +13,12 @@ vdd_absent: VSUP current with VDD gone and the low rail held (row vdd_absent_cur
 * linear switch as the NOR of the other two, mux2 gives VREF_LIN).
 * Record (`uic`, as the other benches): VDD and VCM up in 10 us, DVDD from 20 to 30 us;
 * idle to 300 us; VDD falls to 0 from 300 to 320 us; VDD at 0 for 5 s; VDD returns from
-* 5.00032 to 5.00052 s (20 us); 1 ms after the return. Never an operating point at VDD = 0
+* 5.00032 to 5.00034 s (20 us); 1 ms after the return. Never an operating point at VDD = 0
 * (tool notes: it can be a false one).
-* Time steps: the source Vgrid only sets breakpoints (its value is 0): 1 us through the fall
-* and 20 us after it, then a geometric grid to 10 ms; 1 us through the return and 20 us after
-* it, then 10 us. Between them the step grows to the 10 ms maximum (the creep on leakage
-* takes seconds).
+* Time steps: the source Vgrid only sets breakpoints (its value is 0): 1 us from the fall's
+* start to 10 us after its end, 2 us to 20 us after it, then a geometric grid to 10 ms; points at the start of the 10 ms average
+* before the return; 1 us through the return and 10 us after it, then 10 to 100 us. Between
+* them the step grows to the 50 ms maximum (the creep on leakage takes seconds).
 * Prints (name = number):
 *   vsup_ua_5s            I(VSUP) at the VSUP pin (ammeter Vsupm), the whole channel,
 *                         averaged over the last 10 ms before VDD returns (4.99032 to
@@ -32,6 +32,8 @@ vdd_absent: VSUP current with VDD gone and the low rail held (row vdd_absent_cur
 *   vod_fall_peak_mv      largest |V(OUTP)-V(OUTN)| from 300 us to 10.32 ms, mV
 *   vod_return_peak_mv    largest |V(OUTP)-V(OUTN)| from 5.00032 s to the end, mV
 *   vod_end_mv            V(OUTP)-V(OUTN) averaged over the last 100 us, mV
+*   time_points           time points of the record (CPU: most go to the start-up and the
+*                         return; ngspice alone took 109 / 98 / 87 s at tt / slow / fast)
 * The deck quits non-zero and prints no figure if the transient stops short of its end or
 * any measure finds nothing (a failed meas keeps its old value).
 .include $ROOT/cells/processor.spice
@@ -39,7 +41,7 @@ vdd_absent: VSUP current with VDD gone and the low rail held (row vdd_absent_cur
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/lib/rail.sp
 .include $ROOT/benches/lib/drive.sp
-Vdd vdd 0 PWL(0 0 10u {vdd} 300u {vdd} 320u 0 5.00032 0 5.00052 {vdd})
+Vdd vdd 0 PWL(0 0 10u {vdd} 300u {vdd} 320u 0 5.00032 0 5.00034 {vdd})
 Vcm vcm 0 PWL(0 0 10u {vcm})
 Vdvdd dvdd 0 PWL(0 0 20u 0 30u {dvdd})
 * no input: the sources are silent, the 0.5 uF capacitors stay in place
@@ -63,23 +65,19 @@ Vgrid tgrid 0 PWL(0 0 300u 0 301u 0 302u 0 303u 0 304u 0 305u 0 306u 0 307u 0 30
 + 310u 0 311u 0 312u 0 313u 0 314u 0 315u 0 316u 0 317u 0 318u 0 319u 0 320u 0 321u 0 322u 0
 + 323u 0 324u 0 325u 0 326u 0 327u 0 328u 0 329u 0 330u 0 332u 0 334u 0 336u 0 338u 0 340u 0
 + 345u 0 350u 0 360u 0 380u 0 420u 0 500u 0 660u 0 1m 0 1.6m 0 3m 0 6m 0 10.32m 0
-+ 5.00032 0 5.000321 0 5.000322 0 5.000323 0 5.000324 0 5.000325 0 5.000326 0 5.000327 0
-+ 5.000328 0 5.000329 0 5.00033 0 5.000331 0 5.000332 0 5.000333 0 5.000334 0 5.000335 0
-+ 5.000336 0 5.000337 0 5.000338 0 5.000339 0 5.00034 0 5.000341 0 5.000342 0 5.000343 0
-+ 5.000344 0 5.000345 0 5.000346 0 5.000347 0 5.000348 0 5.000349 0 5.00035 0 5.000351 0
-+ 5.000352 0 5.000353 0 5.000354 0 5.000355 0 5.000356 0 5.000357 0 5.000358 0 5.000359 0
-+ 5.00036 0 5.000362 0 5.000364 0 5.000366 0 5.000368 0 5.00037 0 5.000372 0 5.000374 0
-+ 5.000376 0 5.000378 0 5.00038 0 5.00039 0 5.0004 0 5.00041 0 5.00042 0 5.00043 0 5.00044 0
-+ 5.00045 0 5.00046 0 5.00047 0 5.00048 0 5.00049 0 5.0005 0 5.00051 0 5.00052 0 5.00053 0
-+ 5.00054 0 5.00055 0 5.00056 0 5.00057 0 5.00058 0 5.00059 0 5.0006 0 5.00061 0 5.00062 0
-+ 5.00063 0 5.00064 0 5.00065 0 5.00066 0 5.00067 0 5.00068 0 5.00069 0 5.0007 0 5.00072 0
-+ 5.00074 0 5.00076 0 5.00078 0 5.0008 0 5.00085 0 5.0009 0 5.00095 0 5.001 0 5.00105 0
-+ 5.0011 0 5.00115 0 5.0012 0 5.00125 0 5.0013 0 5.00132 0)
++ 4.99032 0 4.995 0 5.00032 0 5.000321 0 5.000322 0 5.000323 0 5.000324 0 5.000325 0
++ 5.000326 0 5.000327 0 5.000328 0 5.000329 0 5.00033 0 5.000331 0 5.000332 0 5.000333 0
++ 5.000334 0 5.000335 0 5.000336 0 5.000337 0 5.000338 0 5.000339 0 5.00034 0 5.000341 0
++ 5.000342 0 5.000343 0 5.000344 0 5.000345 0 5.000346 0 5.000347 0 5.000348 0 5.000349 0
++ 5.00035 0 5.00036 0 5.00037 0 5.00038 0 5.0004 0 5.00045 0 5.0005 0 5.0006 0 5.0007 0
++ 5.0008 0 5.0009 0 5.001 0 5.0011 0 5.0012 0 5.0013 0 5.00132 0)
 Rgrid tgrid 0 1meg
 .control
 set num_threads=1
 save v(outp) v(outn) v(vsup) v(vdd) i(vsupm) v(xch.xampp.x2.a) v(xch.xampp.x2.b) v(xch.xampn.x2.a) v(xch.xampn.x2.b)
-tran 1u 5.00132 0 10m uic
+* KLU: 109 s against 162 s with the default solver at tt, same figures (vsup_ua_5s 0.0094)
+option klu
+tran 1u 5.00132 0 50m uic
 let tend = time[length(time) - 1]
 if tend < 5.0013
   echo "Error: the transient stopped at $&tend s"
