@@ -3,16 +3,22 @@
 * Stage 2 (VSUP): two skewed NMOS pairs (V1 against VR2, 40 uA tails), non-inverting: V1 up
 *   raises the current sourced into B (MN's gate) and lowers the current sunk from A (MP's
 *   gate). Its active loads are diode-like: MNB1 on B, and on A the loop MPB1 -> X -> MXO -> Z
-*   -> MZO; they mirror the quiescent current into MN and MP, and each is limited to 2 x its
-*   idle current so that A can fall to 0.1 V and B rise to VSUP - 0.1 V at full drive.
-*   Quiescent output current 2.2 mA at tt, low rail (pa_dc).
+*   -> MZO; they mirror the path currents into MN and MP, and each is limited to about 2 x
+*   its idle current so that A can fall to 0.1 V and B rise to VSUP - 0.1 V at full drive.
+* Quiescent current: held by a loop (the last section), which senses the smaller of MP's and
+*   MN's currents and holds it against a threshold-referenced current by adding a common
+*   current to both stage-2 paths: 2.19 / 2.13 / 2.16 mA at slow / tt / fast on the low rail
+*   and 2.36 mA on the high rail at tt (open-loop before: 1.42 / 2.29 / 3.42 mA, 3.9 mA high).
+*   The limiters still idle near their old points (MXO at 41 mV, MNB2 at 37 mV at tt, pa_dc);
+*   the loop, not they, sets the quiescent current.
 * Stage 3 (VSUP): unit-array MP (from VSUP) and MN (to GND).
 * Compensation: nested Miller, outer CM1 (MIM, 8.9 pF) from OUT to V1 through RZ (5 kohm) with
-*   CZ (4.5 pF) across it; the inner Miller capacitors are the gate-drain capacitances of MP
+*   CZ (7 pF) across it; the inner Miller capacitors are the gate-drain capacitances of MP
 *   and MN.
 * IB1, IB2: the constant-gm bias cell sinks about 10 uA from each at tt (7.3 uA at slow, 13.9 uA at fast,
 *   bench bias_start); closed here by PMOS diodes from VDD. Every current below scales with it; the
-*   figures beside the devices are at 10 uA. Sized at the slow corner's current: the VCP drop (below).
+*   figures beside the devices are at 10 uA. The PMOS cascodes' bias VCP is a replica of the load
+*   mirror (below), so it follows the current at every corner.
 * Noise (pa_noise, closed loop gain 4, 20 Hz..20 kHz at OUT): the kit's flicker noise of the 5 V
 *   devices dominates; a current source's drain flicker noise falls as 1/L^2 at a given current, so
 *   the folding sinks are L = 8 and the loads L = 4, and the input pair is 280 um wide (gate
@@ -38,6 +44,8 @@ XMNR VN1 VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=2 mult=2 ad={15*0.2
 * VCN = Vgs + 10 uA x 55 kohm: the folding nodes sit about 0.39 V above GND at tt (0.35 V at ff 85 C,
 * 0.25 V at ss with IB 6 uA), so the L = 8 folding sinks stay saturated (pa_noise sat_sink_mv >= 117 mV
 * at tt, ss, ff, ss with 6 uA and ff with 16 uA) and the NMOS cascodes keep >= 0.22 V over Vdsat (sat_ncas_mv)
+* Kept as it is after B5: with the bias cell's own current (bench pa_sat) the NMOS cascodes keep 459 / 652 /
+* 292 mV over Vdsat and the folding sinks 197 / 161 / 218 mV at tt / slow / fast.
 XMNC1 NC1 NC1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ replica of the NMOS cascodes at 10 uA
 XRCN1 VCN NCA GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 1/11
 XRCN2 NCA NCB GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 2/11
@@ -50,43 +58,21 @@ XRCN8 NCG NCH GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN li
 XRCN9 NCH NCI GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 9/11
 XRCN10 NCI NCJ GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 10/11
 XRCN11 NCJ NC1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCN lift 11/11
-* VCP = VDD - Vsg - IB x 150 kohm for the PMOS cascodes, sized at the slow corner's bias current
-* (7.3 uA from the constant-gm bias: a 1.1 V drop there): the loads keep about 1.1 V and the cascodes'
-* Vsd stays near 0.6 V at ss -40 C, where the kit's impact-ionisation current (isub, strong at -40 C)
-* no longer loads V1. With 110 kohm (sized for a flat 10 uA) the drop at slow was 0.8 V, the cascodes'
-* isub lowered stage 1's gain and the expanded-to-linear gain ratio read 2.0033 at slow (modes; 2.0012
-* with 150 kohm). At fast (13.9 uA, low R) the drop is about 1.9 V and VCP about 0.8 V.
-XMPC0 NP1 NP1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ replica of the PMOS loads at 10 uA (L = 4 as the loads; loads run 0.75 uA/um)
-XRCP1 NP1 NPX1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 1/30
-XRCP2 NPX1 NPX2 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 2/30
-XRCP3 NPX2 NPX3 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 3/30
-XRCP4 NPX3 NPX4 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 4/30
-XRCP5 NPX4 NPX5 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 5/30
-XRCP6 NPX5 NPX6 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 6/30
-XRCP7 NPX6 NPX7 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 7/30
-XRCP8 NPX7 NPX8 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 8/30
-XRCP9 NPX8 NPX9 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 9/30
-XRCP10 NPX9 NPX10 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 10/30
-XRCP11 NPX10 NPX11 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 11/30
-XRCP12 NPX11 NPX12 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 12/30
-XRCP13 NPX12 NPX13 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 13/30
-XRCP14 NPX13 NPX14 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 14/30
-XRCP15 NPX14 NPX15 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 15/30
-XRCP16 NPX15 NPX16 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 16/30
-XRCP17 NPX16 NPX17 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 17/30
-XRCP18 NPX17 NPX18 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 18/30
-XRCP19 NPX18 NPX19 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 19/30
-XRCP20 NPX19 NPX20 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 20/30
-XRCP21 NPX20 NPX21 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 21/30
-XRCP22 NPX21 NPX22 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 22/30
-XRCP23 NPX22 NPX23 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 23/30
-XRCP24 NPX23 NPX24 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 24/30
-XRCP25 NPX24 NPX25 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 25/30
-XRCP26 NPX25 NPX26 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 26/30
-XRCP27 NPX26 NPX27 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 27/30
-XRCP28 NPX27 NPX28 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 28/30
-XRCP29 NPX28 NPX29 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 29/30
-XRCP30 NPX29 VCP GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, VCP drop 30/30
+* VCP: wide-swing bias of the PMOS cascodes from a replica of one side of the load mirror (design
+* review B5). MLR is a replica load whose gate sits at VCP, so it runs in triode; MCR, a diode-connected
+* replica of the cascodes (own well, body at source, as they are), sits on it, and XMNS1 sinks 1 x IB
+* from the branch. VDD - VCP = Vsd(MLR) + Vsg(MCR), and with MCR at the cascodes' current density the
+* loads then sit at Vsd(MLR): W/L of MLR sets it, and in triode Vsd(MLR) grows with sqrt(I / k) as the
+* loads' Vdsat does, so the loads' margin follows their Vdsat over the corners. W = 6.5 L = 8 puts
+* the loads' Vsd at 0.52 / 0.74 / 0.98 V at slow / tt / fast and balances the two margins it trades:
+* the loads' (Vsd - Vdsat, least at slow) against cascode A's (Vsg(load) - Vsd(load) - Vdsat, least
+* at fast), both near 230 mV at their worst (bench pa_sat, every corner; the loads' Vdsat is 0.29 /
+* 0.40 / 0.51 V). VCP sits at 1.14 / 1.33 / 1.48 V: the sink keeps over 1 V above its Vdsat.
+* Was: VCP = VDD - Vsg - IB x 150 kohm (a diode and 30 res_high_po units): IB x R grew with the
+* temperature and the resistance, the sink ran out of headroom and held VCP near 0.25 V at every
+* corner, cascode A in triode at tt and fast and the mirror's loads at unequal Vsd (B5).
+XMLR PR VCP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6.5 L=8 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)} $ replica load in triode, gate at VCP: its Vsd (0.51 V slow, 0.96 V fast) is the loads' Vsd
+XMCR VCP VCP PR PR sky130_fd_pr__pfet_g5v0d10v5 W=20 L=2 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ replica cascode, diode, body at source as the cascodes; W=20 at 10 uA is near their density (W=40 at 15 uA)
 XMNS1 VCP VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=2 mult=2 ad={15*0.29} as={15*0.29} pd={2*(15+0.29)} ps={2*(15+0.29)} $ 10 uA sink of the VCP branch (unit of VN1)
 
 *** stage 1 (VDD): PMOS-input folded cascode ***
@@ -108,17 +94,26 @@ XMFB FB VN1 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=15 L=8 m=9 mult=9 ad={15*0.29
 XMCA OA VCN FA GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ cascode A, 15 uA
 XMCB V1 VCN FB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ cascode B, 15 uA
 * PMOS cascoded load mirror (low-voltage): loads W=10 L=4 m=2 at 15 uA (L = 4 for flicker noise: 3.6 uV
-* each at OUT, was 6.7 uV at L = 2; L = 6 would cost the mirror pole more phase), cascodes W=40 L=2
+* each at OUT, was 6.7 uV at L = 2; L = 6 would cost the mirror pole more phase), cascodes W=40 L=2.
+* The cascodes sit in wells of their own, body at source: the kit's impact-ionisation current (drain to
+* body, strong at ss -40 C: about 0.2 uA at 1.4 V of Vsd and 14 uA) then returns through the source into
+* the load, which fixes the sum, so it no longer loads V1 directly. With the body at VDD the wide-swing
+* bias (1.5 V on cascode B at slow, 0.22 uA of isub) left stage 1 58 dB of gain at slow (73 dB before
+* B5, 91 dB at tt); with the body at source 92 dB (exploration decks of pa_sat's circuit, gain from an
+* .ac at 10 Hz). Their well-to-substrate capacitance hangs on PA and PB, low-impedance nodes (1/gm of a
+* cascode), and is not in the schematic.
 XMLA PA OA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 m=2 mult=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ load A (mirror input), 15 uA
 XMLB PB OA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 m=2 mult=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ load B (mirror output), 15 uA
-XMPCA OA VCP PA VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS cascode A
-XMPCB V1 VCP PB VDD sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS cascode B; V1 = stage-1 output
+XMPCA OA VCP PA PA sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS cascode A, own well (body at source)
+XMPCB V1 VCP PB PB sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ PMOS cascode B, own well (body at source); V1 = stage-1 output
 
 *** stage 2 (VSUP): non-inverting class-AB driver ***
 * Two skewed NMOS pairs compare V1 with VR2, one for each output gate. In each pair the device
-* that feeds its gate's path is 1/4 the width of its partner, so at idle it carries about 1/5 of
-* the tail (7 uA) and its path can swing from 0 to 5 x idle: room for a 2 x limiter on each gate's
-* load, far enough from idle that the loads' mirrors stay out of deep triode.
+* that feeds its gate's path is 1/7 the width of its partner, so at idle it carries about 1/8 of
+* the tail (4.8 uA at tt) and the quiescent loop adds 2.6 uA to each path diode (1.8 to 3.1 uA
+* over the corners): each path idles near 7 uA as before (1/4 width, 1/5 of the tail, without
+* the loop) and still swings to the whole tail at full drive. The pairs alone give less than
+* the loop's target at every corner, so the loop never has to take current away.
 * VR2: replica at 10 x the pair devices' density: the tail nodes sit about n kT/q ln 10 up
 * (pa_dc: 0.10 V at ss -40 C, 0.13 V at tt, 0.14 V at ff 85 C), enough for the weak-inversion tails
 * and low enough for the pairs' drains (0.25 V up at ss -40 C, VSUP 1.4 V, idle).
@@ -127,10 +122,10 @@ XMR2 VR2 VR2 GND GND sky130_fd_pr__nfet_g5v0d10v5 W=5 L=1 ad={5*0.29} as={5*0.29
 XM2TA TA VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 mult=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ tail of pair A, 40 uA
 XM2TB TB VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 mult=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ tail of pair B, 40 uA
 * pair A: M2A1 (VR2, W=40) feeds the A path, M2A2 (V1, W=160) dumps to VSUP; about 7 / 33 uA idle (0.2 uA/um)
-XM2A1 DA VR2 TA GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair A, path side (1/4 width)
+XM2A1 DA VR2 TA GND sky130_fd_pr__nfet_g5v0d10v5 W=23 L=1 ad={23*0.29} as={23*0.29} pd={2*(23+0.29)} ps={2*(23+0.29)} $ pair A, path side (1/7 width: the pair alone gives less idle than the quiescent loop's target)
 XM2A2 VSUP V1 TA GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 mult=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair A, dump side
 * pair B: M2B1 (V1, W=40) feeds the B path, M2B2 (VR2, W=160) dumps to VSUP
-XM2B1 DB V1 TB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair B, path side (1/4 width)
+XM2B1 DB V1 TB GND sky130_fd_pr__nfet_g5v0d10v5 W=23 L=1 ad={23*0.29} as={23*0.29} pd={2*(23+0.29)} ps={2*(23+0.29)} $ pair B, path side (1/7 width)
 XM2B2 VSUP VR2 TB GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1 m=4 mult=4 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ pair B, dump side
 * PMOS diodes on VSUP, L=1 (L = 0.5 lowers Vsg but its channel-length modulation at VSUP 3.3 V doubles
 * the high-rail quiescent current, pa_dc). DA: W=240 (0.03 uA/um at idle: low Vsg keeps pair A's drain
@@ -190,5 +185,121 @@ XCM1 OUT NZ1 sky130_fd_pr__cap_mim_m3_1 w=66.5 l=66.5 $ outer Miller, about 8.9 
 * lead near 7 MHz: without it the unloaded loop (bridge common mode at idle) rises back over 0 dB
 * at 8 to 13 MHz (pm_bridge, state 2)
 XRZ1 NZ1 V1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, Rz
-XCZ NZ1 V1 sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4 $ across Rz, about 4.5 pF
+XCZ NZ1 V1 sky130_fd_pr__cap_mim_m3_1 w=59.2 l=59.2 $ across Rz, about 7 pF (4.5 pF before the quiescent loop: the unloaded bridge loop at fast then had 5.7 dB of gain margin at 2.16 mA, pm_bridge state 2; with the wide-swing cascode bias, at fast: 6 pF 6.0 dB and pm worst 49.2 deg, 7 pF 6.5 dB and 48.2 deg, 8 pF 6.8 dB and 47.2 deg)
+
+*** quiescent-current loop (VDD; review of the built specification, B2) ***
+* The smaller of the two output currents is sensed and held against a reference current, a
+* minimum selector in current mode (one-amplifier runs with the bias cell, schematic):
+*   IP = I(MP) / 400 (XMSP1, XMSP2: copies of the X diode, which carries MPB1's 1/37 of MP)
+*   IN = I(MN) / 400 nominal (XMSN: a 20/0.5 unit of MN with its gate on B, cascoded)
+*   into QE: IREF + (IP - IN)+ - IP = IREF - min(IP, IN)
+* QE integrates the error on CE; a degenerated PMOS pair turns QE into IC, a common current
+* sunk from both stage-2 path diodes (DA and DB): more IC turns both output devices further on.
+* At idle IP = IN, so the quiescent current is IREF times the sense ratio; through a tone the
+* device that would turn off is held near the same current (it is the smaller one).
+* The stage-2 pairs alone give less than the target at every corner (path device 1/7 of its
+* partner: 0.69 / 1.05 / 1.49 mA at slow / tt / fast), so IC stays positive: 3.1 / 2.6 /
+* 1.8 uA at each path diode at idle. Held quiescent current 2.19 / 2.13 / 2.16 mA at slow / tt /
+* fast (was 1.42 / 2.29 / 3.42 mA with the open-loop chain); idle bench 8.72 / 9.70 / 11.18 mW.
+* Reference: IREF from a threshold-referenced current, Vgs of MQ1 across RQ: MQ1's threshold
+* falls as RQ falls (fast: hot, ff, low resistors), so the current is flat: 8.82 / 8.57 / 8.60 uA
+* at slow / tt / fast (fast-to-tt 1.00); the constant-gm bias cell's is 1.35.
+* Sense ratios are not equal at every corner (MN's copy reads 1/450 to 1/560: its drain sits
+* at VCN - Vgs, 0.3 to 0.57 V, against MN's 0.7 V), so at idle the loop holds min(IP, IN) = IN.
+* Bandwidth: set by CE (about 10 pF) and the 100 kohm degeneration, well below the main loop's
+* crossover: with CE at 1.8 pF and 5 kohm the loop coupled into the heavy-drive states (pm
+* state 5 at fast 33 deg); doubling CE again changed no margin (pm, pm_bridge at fast).
+* Without VDD every device here is off and IC is zero.
+* reference: MQ1 biased by IB2 (the constant-gm current), MQ2 follows so RQ carries Vgs(MQ1)/RQ
+XMB2Q QD IB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ 10 uA bias of MQ1 (mirror of IB2)
+XMQ1 QD QS GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 m=5 mult=5 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ Vgs device, wide (low overdrive) so Vgs stays near Vth: 40/2 alone gave 9.53 / 9.62 / 10.07 uA
+XMQ2 QP QD QS GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ follower into RQ; QD at 1.9 to 2.2 V leaves the bias mirror 0.8 V at slow, VDD 3.0
+XCQ QD GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF: dominant pole of the MQ1-MQ2 loop (QS, a low-impedance node, is the second)
+XMPQ QP QP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ reference diode, 8.6 uA
+* RQ: 18 units of 5 kohm (90 kohm): Vgs(MQ1) / RQ = 8.6 uA
+XRQ1 QS QR1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 1/18
+XRQ2 QR1 QR2 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 2/18
+XRQ3 QR2 QR3 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 3/18
+XRQ4 QR3 QR4 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 4/18
+XRQ5 QR4 QR5 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 5/18
+XRQ6 QR5 QR6 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 6/18
+XRQ7 QR6 QR7 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 7/18
+XRQ8 QR7 QR8 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 8/18
+XRQ9 QR8 QR9 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 9/18
+XRQ10 QR9 QR10 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 10/18
+XRQ11 QR10 QR11 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 11/18
+XRQ12 QR11 QR12 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 12/18
+XRQ13 QR12 QR13 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 13/18
+XRQ14 QR13 QR14 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 14/18
+XRQ15 QR14 QR15 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 15/18
+XRQ16 QR15 QR16 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 16/18
+XRQ17 QR16 QR17 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 17/18
+XRQ18 QR17 GND GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 18/18
+* error node QE
+XMQR QE QP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4.2 L=1 ad={4.2*0.29} as={4.2*0.29} pd={2*(4.2+0.29)} ps={2*(4.2+0.29)} $ IREF 4.4 to 4.6 uA (0.42 of the reference): sets the held quiescent current
+XMSP2 QE X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=7.4 L=1 ad={7.4*0.29} as={7.4*0.29} pd={2*(7.4+0.29)} ps={2*(7.4+0.29)} $ IP out of QE: 7.4/80 of the X diode; QE (0.5 to 1.7 V) near X's level keeps the copy at X's Vds
+XMSP1 QSPC X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=7.4 L=1 ad={7.4*0.29} as={7.4*0.29} pd={2*(7.4+0.29)} ps={2*(7.4+0.29)} $ IP out of QM, the same copy
+XMSPC QM VCN QSPC GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ cascode: XMSP1's drain near XMSP2's, not at QM (1.8 to 2.7 V)
+XMSN QSNC B GND GND sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ IN: one 20/0.5 unit of MN (400 units), gate B
+XMSNC QPN VCN QSNC GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ cascode: MN's copy at 0.3 to 0.6 V drain, not at QPN (L = 0.5: drain-induced barrier lowering)
+XMPN1 QPN QPN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ IN diode
+XMPN2 QM QPN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ IN into QM, where XMSP1 takes IP
+XMDXP QM QM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ carries (IP - IN)+; off (QM up) when IN > IP
+XMDXE QE QM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ (IP - IN)+ into QE, so QE sees IP - min
+XCE QE GND sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF: the integrator, the loop's dominant pole
+* QE to IC: PMOS pair (tail from the reference, 8.6 uA), each side degenerated by 100 kohm
+XMCT QCT QP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ pair tail, 8.6 uA (flat, so QE's balance sits mid-range at every corner)
+XRC1A QCT QCR1 GND sky130_fd_pr__res_high_po w=1.41 l=204.9 $ 50 kohm, degeneration of XMC1 (1/2)
+XRC1B QCR1 QCS1 GND sky130_fd_pr__res_high_po w=1.41 l=204.9 $ 50 kohm, degeneration of XMC1 (2/2)
+XRC2A QCT QCR2 GND sky130_fd_pr__res_high_po w=1.41 l=204.9 $ 50 kohm, degeneration of XMC2 (1/2)
+XRC2B QCR2 QCS2 GND sky130_fd_pr__res_high_po w=1.41 l=204.9 $ 50 kohm, degeneration of XMC2 (2/2)
+XMC1 GND QE QCS1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ pair, QE side: QE up steers the tail to XMC2
+XMC2 QIC VR2 QCS2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ pair, reference side on VR2 (1 V)
+XMNCD QIC QIC GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ IC diode
+XMSCA DA QIC GND GND sky130_fd_pr__nfet_g5v0d10v5 W=7 L=2 ad={7*0.29} as={7*0.29} pd={2*(7+0.29)} ps={2*(7+0.29)} $ IC into the A path (0.7 of the diode: balance near half the tail)
+XMSCB DB QIC GND GND sky130_fd_pr__nfet_g5v0d10v5 W=6.1 L=2 ad={6.1*0.29} as={6.1*0.29} pd={2*(6.1+0.29)} ps={2*(6.1+0.29)} $ IC into the B path, 0.87 of XMSCA: the B path's gain to the output is 1.15 times the A path's, so IC moves both output currents alike
+
+*** VDD-absent hold (VSUP) ***
+* Design review of the built specification, B1: every current of stages 2 and 3 comes from
+* mirrors on VDD, so with VDD gone and VSUP held nothing holds A up or B down (MP, then MN,
+* turns on: 156 mA per amplifier from VSUP at 5 s). Last line of defence, powered from VSUP
+* alone: while VDD is below a trip of 1.2 to 2.2 V, MHA holds A at VSUP and MHB holds B at
+* GND. The orderly VDD-domain detector (about 2.8 V) is a later issue.
+* Detector: VDD drives the gate of MD1, degenerated by the diode MD2, so the branch conducts
+* only above Vgs(MD1) + Vgs(MD2) (body effect included, about 2 Vth). MD2's current, mirrored
+* 1:4 by MD3, pulls HN low against the pull-up PU2 (equal to PU1): HN is at VSUP when VDD is
+* absent and 10 to 20 mV above GND at VDD 3.0 V (exploration sweep, tt, ss -40 C, ff 85 C), a
+* full logic level on VSUP down to 1.4 V (MD1's own drain, N1, can't fall below MD2's Vgs).
+* Two inverters give HA (low: hold A) and HB (high: hold B). MD1's gate draws no current from
+* VDD. No feedback, no hysteresis: the release on VDD's return is at the trip.
+* Pull-ups PU1 and PU2: four W=0.42 L=20 PMOS in series (W/L 1/190), gates at GND. With VDD
+* present both together draw 22 / 36 / 51 nA from VSUP at slow / tt / fast on the low rail and
+* 658 / 776 / 932 nA on the high rail at the corner's VDD (bench pa_hold); none flows with VDD
+* absent. They lift HN in a few us once VDD has gone.
+* Trip, VDD falling (bench pa_hold): 1.84 / 1.51 / 1.21 V at slow / tt / fast with VSUP 1.4 V,
+* 2.22 / 1.92 / 1.65 V with VSUP 3.6 V (it rises with VSUP, as the pull-up current); released
+* at VDD 3.0 V on both rails at every corner. Sizes from a sweep at tt, ss -40 C and ff 85 C:
+* MD1 L=4 (not 1) lifts the fast corner's trip from 1.09 to 1.22 V (1:4 mirror); MD2 L=4 too
+* would put the slow corner at VSUP 3.6 V at 2.31 V, near the 2.5 V bound.
+* Held (bench vdd_absent, whole channel, 5 s after VDD has gone, low rail): A within 13 uV of
+* VSUP, B within 1 uV of GND, 7 / 10 / 62 nA from VSUP for the channel at slow / tt / fast.
+XPU1A N1 GND PU1B VSUP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ PU1 1/4: pull-up of N1, weak (W/L 1/190 for the four)
+XPU1B PU1B GND PU1C VSUP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ PU1 2/4
+XPU1C PU1C GND PU1D VSUP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ PU1 3/4
+XPU1D PU1D GND VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ PU1 4/4
+XMD1 N1 VDD HS GND sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ VDD sense; L=4 lifts the trip (weak inversion at the trip)
+XMD2 HS HS GND GND sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ degeneration diode: the second Vgs of the trip
+XMD3 HN HS GND GND sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 m=4 mult=4 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ 1:4 mirror of MD2: 4 x PU2's current with VDD present, HN low
+XPU2A HN GND PU2B VSUP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ PU2 1/4: pull-up of HN, equal to PU1
+XPU2B PU2B GND PU2C VSUP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ PU2 2/4
+XPU2C PU2C GND PU2D VSUP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ PU2 3/4
+XPU2D PU2D GND VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ PU2 4/4
+* inverters on VSUP: no current at rest (HN, HA, HB sit at the rails)
+XIAP HA HN VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ HA = not HN: keeps MHA's gate at VSUP, rail edges too
+XIAN HA HN GND GND sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ HA low: hold A
+XIBP HB HA VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ HB high: hold B
+XIBN HB HA GND GND sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ HB = not HA
+* the two holding devices: small against A's 130 pF and B's gate, off (gate at source) with VDD
+XMHA A HA VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ holds A at VSUP (no current at rest: A really at VSUP)
+XMHB B HB GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ holds B at GND
 .ends pa_ota
