@@ -33,33 +33,36 @@ other clamps at 0.2 V, and REQ_HI asks for the high rail. The differential outpu
 
 ## Results
 
-Figures from the sign-off run (`make test` of commit cf49059 on 8 cores, 2026-12-22, 727 s
-and 84 CPU-minutes: `signoff run signoff/processor.toml` beside `signoff run
+Figures from the revision run (`.ci/run` on a clean clone of commit 2e9709a, 2026-12-22, 8
+cores, empty HOME, 2627 s and 325 CPU-minutes, over CI's budget: see `signoff/pending`,
+ci_budget): `make test`, that is `signoff run signoff/processor.toml` beside `signoff run
 signoff/rebrail.toml`, every channel bench on the drawn and extracted processor;
-`build/signoff/rebrail/spec/values.csv`; the commits after it change documents, the demo
-target and how the scripts share code: the benches model and closedform, rerun after that,
-printed the same figures), each row at each corner. The datasheet, `docs/datasheet.md`, gives every row with its margin, the
-curves and the measured statements. tt: typical, 27 C, VDD 3.3 V; slow: ss, -40 C, VDD 3.0 V, high R and C; fast:
-ff, 85 C, VDD 3.6 V, low R and C. Every row below ran with the processor extracted
-(capacitance only) beside the schematic bias and power amplifiers, which are not drawn;
-signoff's table calls this "on the schematic" because those cells have no layout. The last
-line of `signoff run signoff/rebrail.toml` is `SIGNOFF OPEN`: not signed off; what is open
-is listed in `signoff/pending`. The drawn processor's own run ends `SIGNOFF PASS`.
+`build/signoff/rebrail/spec/values.csv` of that run. The commit carries the power amplifier's
+DC revision (the review of the built specification: the VDD-absent hold, the quiescent-current
+loop and the wide-swing cascode bias; `docs/review.md`, "Review of the built specification");
+the commits after it change documents only. The datasheet, `docs/datasheet.md`, gives every row
+with its margin, the curves and the measured statements. tt: typical, 27 C, VDD 3.3 V; slow:
+ss, -40 C, VDD 3.0 V, high R and C; fast: ff, 85 C, VDD 3.6 V, low R and C. Every row below ran
+with the processor extracted (capacitance only) beside the schematic bias and power
+amplifiers, which are not drawn; signoff's table calls this "on the schematic" because those
+cells have no layout. The last line of `signoff run signoff/rebrail.toml` is `SIGNOFF OPEN`:
+not signed off; what is open is listed in `signoff/pending`. The drawn processor's own run
+ends `SIGNOFF PASS`.
 
 | row (specification) | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| thd_10mw: THD, 1 kHz, 10 mW, low rail | <= 0.05 % | 0.021 % | 0.035 % | 0.015 % | met |
-| thd_80mw: THD, 1 kHz, 80 mW, expanded, high rail | <= 1 % | 0.0086 % | 0.0105 % | 0.0071 % | met |
-| phase_margin: each amplifier, five states (worst) | >= 45 deg | 65.8 deg | 81.6 deg | 53.7 deg | met |
+| thd_10mw: THD, 1 kHz, 10 mW, low rail | <= 0.05 % | 0.024 % | 0.033 % | 0.022 % | met |
+| thd_80mw: THD, 1 kHz, 80 mW, expanded, high rail | <= 1 % | 0.0126 % | 0.0124 % | 0.0109 % | met |
+| phase_margin: each amplifier, five states (worst) | >= 45 deg | 58.9 deg | 73.5 deg | 48.2 deg | met |
 | threshold: rising, each polarity, 30 mismatch samples (range) | 225 to 275 mV | 243.6 to 259.4 mV | 242.4 to 259.4 mV | 244.0 to 258.8 mV | met |
-| snr: 20 Hz to 20 kHz, referred to 1 Vrms | >= 86 dB | 90.6 dB | 91.0 dB | 90.3 dB | met |
-| idle_power: low rail, VDD 3.3 V, transient | <= 12 mW | 9.90 mW | - | - | met (tt only) |
-| efficiency_steps: 1 kHz tone stepping 5 / 200 mW, 20 ms decay (model) | >= 33 % | 37.6 % | - | - | met |
-| model_agreement: 80 mW sine, model against transistors | <= 2 points | 0.66 points | - | - | met |
+| snr: 20 Hz to 20 kHz, referred to 1 Vrms | >= 86 dB | 90.6 dB | 91.0 dB | 90.35 dB | met |
+| idle_power: low rail, VDD 3.3 V, transient | <= 12 mW | 9.71 mW | - | - | met (tt only) |
+| efficiency_steps: 1 kHz tone stepping 5 / 200 mW, 20 ms decay (model) | >= 33 % | 38.4 % | - | - | met |
+| model_agreement: 80 mW sine, model against transistors | <= 2 points | 0.18 points | - | - | met |
 | closed_form_class_b: Gaussian audio, 15 dB crest, 3.3 V (model) | 22.3 +/- 0.5 % | 22.27 % | - | - | met |
 | closed_form_class_g: the same, 1.4 and 3.3 V (model) | 48.7 +/- 0.5 % | 48.59 % | - | - | met |
-| thd_300mw (stretch) | <= 1 % | 0.0034 % | - | - | met (tt only) |
-| efficiency_12mw (stretch) | >= 20 % | 21.7 % | - | - | met (tt only) |
+| thd_300mw (stretch) | <= 1 % | 0.0063 % | - | - | met (tt only) |
+| efficiency_12mw (stretch) | >= 20 % | 20.9 % | - | - | met (tt only) |
 
 The drawn processor (`signoff run signoff/processor.toml`, same run): 419.2 x 681.8 um,
 285,800 um2; drc, lvs and pex pass; processor_threshold (each polarity, ideal 10 uA bias
@@ -78,19 +81,22 @@ The project's own rows, from the same run:
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | controller_test: failed checks of the controller's Icarus test (95 checks) | 0 | 0 | - | - | met |
-| pm_bridge_cm: bridge common-mode loop, five states (worst) | >= 45 deg | 70.1 deg | 86.5 deg | 56.6 deg | met |
-| pm_bridge_dm: bridge differential loop, five states (worst) | >= 45 deg | 67.0 deg | 82.9 deg | 54.4 deg | met |
-| pm_gain_margin: each amplifier, five states (worst) | >= 6 dB | 8.6 dB | 11.2 dB | 7.6 dB | met |
-| pm_bridge_gm_cm: bridge common-mode loop gain margin (worst) | >= 6 dB | 7.3 dB | 7.6 dB | 6.9 dB | met |
-| pm_bridge_gm_dm: bridge differential loop gain margin (worst) | >= 6 dB | 11.9 dB | 14.2 dB | 10.4 dB | met |
-| gain_ratio_p / gain_ratio_n: expanded-to-linear gain (R1) | 2.000 +/- 0.1 % | 2.0001 | 2.0012 | 2.0003 | met |
-| powerup_out_diff: output difference through power-up (R6) | <= 50 mV | 1.32 mV | 1.85 mV | 0.19 mV | met |
-| idle_offset: output offset at idle, 30 mismatch samples (F3) | <= 10 mV | 0.49 to 22.1 mV | - | - | missed, pending |
-| idle_power_mismatch: idle power, 30 mismatch samples (F3) | <= 12 mW | 8.51 to 12.57 mW | - | - | missed, pending |
-| click: largest output difference, power-up and power-down, 30 samples (F3) | <= 20 mV | 38 to 559 mV | - | - | missed, pending |
-| mode_departure: outputs' departure at the 80 mW tone's mode changes (F4) | <= 20 mV | 212.3 mV | 184.3 mV | 258.9 mV | missed, pending |
-| onset_recovery_20k (stretch, R5) | <= 35 us | 15.5 us | 16.1 us | 14.8 us | met |
-| onset_headroom_20k (stretch, R5) | >= 0.2 V | 0.141 V | 0.164 V | 0.187 V | missed, pending |
+| pm_bridge_cm: bridge common-mode loop, five states (worst) | >= 45 deg | 63.4 deg | 78.8 deg | 51.8 deg | met |
+| pm_bridge_dm: bridge differential loop, five states (worst) | >= 45 deg | 60.8 deg | 75.1 deg | 49.9 deg | met |
+| pm_gain_margin: each amplifier, five states (worst) | >= 6 dB | 9.8 dB | 12.7 dB | 8.4 dB | met |
+| pm_bridge_gm_cm: bridge common-mode loop gain margin (worst) | >= 6 dB | 8.8 dB | 11.5 dB | 6.5 dB | met |
+| pm_bridge_gm_dm: bridge differential loop gain margin (worst) | >= 6 dB | 13.2 dB | 14.9 dB | 11.4 dB | met |
+| gain_ratio_p / gain_ratio_n: expanded-to-linear gain (R1) | 2.000 +/- 0.1 % | 2.0002 | 2.0000 | 2.0005 | met |
+| powerup_out_diff: output difference through power-up (R6) | <= 50 mV | 1.29 mV | 1.65 mV | 0.17 mV | met |
+| idle_offset: output offset at idle, 30 mismatch samples (F3) | <= 10 mV | 0.43 to 16.2 mV | - | - | missed, pending |
+| idle_power_mismatch: idle power, 30 mismatch samples (F3) | <= 12 mW | 8.98 to 12.34 mW | - | - | missed, pending |
+| click: largest output difference, power-up and power-down, 30 samples (F3) | <= 20 mV | 45 to 622 mV | - | - | missed, pending |
+| mode_departure: outputs' departure at the 80 mW tone's mode changes (F4) | <= 20 mV | 201.5 mV | 175.6 mV | 218.2 mV | missed, pending |
+| idle_power_corners: idle power at every corner (B2) | <= 12 mW | 9.71 mW | 8.72 mW | 11.19 mW | met |
+| vdd_absent_current: channel's VSUP current 5 s after VDD has gone, low rail held (B1) | <= 10 uA | 0.0095 uA | 0.0070 uA | 0.061 uA | met |
+| cascode_sat_margin: stage 1's cascodes, least Vds - Vdsat (B5) | >= 100 mV | 460 mV | 655 mV | 230 mV | met |
+| onset_recovery_20k (stretch, R5) | <= 35 us | 15.5 us | 16.1 us | 14.9 us | met |
+| onset_headroom_20k (stretch, R5) | >= 0.2 V | 0.148 V | 0.163 V | 0.188 V | missed, pending |
 | onset_recovery_1k (stretch, R5) | <= 35 us | 0 us | 0 us | 0 us | met |
 | flow_setup_slack / flow_hold_slack: routed controller, worst of ss -40 C and ff 100 C | >= 0 ns | 1.398 / 0.178 ns | - | - | met |
 | flow violations: setup, hold, slew and capacitance, check_setup, DRC (router and Magic), antenna | 0 each | 0 each | - | - | met |
@@ -103,9 +109,17 @@ from the tone files of the first cut's CI run's thd10 and thd80, schematic netli
 (plotted by `benches/plot_demo.py`; `make demo` redraws it from this commit). The short
 common-mode dips at each mode change (row mode_departure, F4) cancel in V(OUTP)-V(OUTN).
 
-Output levels (bench `modes`, each mode held, same sign-off run): linear 0.699 / 0.700 /
-0.698 V, expanded 0.198 / 0.199 / 0.196 V and clamped 0.198 / 0.199 / 0.196 V at tt / slow /
-fast (design 0.7 V and 0.2 V).
+Output levels (bench `modes`, each mode held, the sign-off run of the first cut's review):
+linear 0.699 / 0.700 / 0.698 V, expanded 0.198 / 0.199 / 0.196 V and clamped 0.198 / 0.199 /
+0.196 V at tt / slow / fast (design 0.7 V and 0.2 V); not reread from the revision run.
+
+The power amplifier's DC revision (revision run; `docs/review.md`): each amplifier's quiescent
+current is held by a loop that senses the smaller of the output devices' currents against a
+threshold-referenced current, 2.19 / 2.13 / 2.16 mA at slow / tt / fast (was 1.42 / 2.29 /
+3.42 mA, set open-loop); a hold powered from VSUP keeps both output devices off while VDD is
+absent (trip 1.2 to 2.2 V); stage 1's PMOS cascodes are biased from a replica of the load. Found
+and not fixed: a 660 mA, 0.35 us current spike from VSUP at every start-up with the rail already
+held (`signoff/pending`, powerup_vsup_spike).
 
 ## Set-up and use
 

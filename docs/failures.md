@@ -377,3 +377,84 @@ that were tried and not kept are listed with the failure they belong to.
   thd80 carries the own row mode_departure, pending. Fix: the demo runs the same tone deck as
   the bench thd_pwr of signoff/curves.toml (no rows) at 10 and 80 mW; a failed simulation or
   post script still stops it. Run: `make demo` (exit 0, THD 0.021 % and 0.0082 %).
+
+## Review of the built specification (the power amplifier's DC revision)
+
+Runs: `signoff sim` on pa_ota's schematic at the corner named, of the benches of
+`signoff/rebrail.toml` and `signoff/blocks.toml`, and of one-amplifier operating-point decks fed
+by the bias cell (temporary decks, not kept: pa_dc's circuit with the bias cell in place of the
+ideal sinks).
+
+### VDD absent (B1)
+- What failed: with VDD gone and the low rail held, A fell to VSUP - 1.36 V and B rose to
+  1.09 V; the whole channel drew 259 mA from VSUP at 5 s (bench vdd_absent at tt on the cell
+  before the hold). Cause: every current of stages 2 and 3 comes from mirrors on VDD. Fix: a
+  hold powered from VSUP (cells/pa_ota.spice, section "VDD-absent hold"): 7 / 10 / 62 nA at
+  slow / tt / fast.
+- The detector's first idea fed an inverter from the degenerated MD1 directly: its low level
+  (MD2's Vgs, 0.6 to 1.0 V) is no logic low on a 1.4 V VSUP. Fix: the 1:4 mirror MD3 with its
+  own pull-up.
+- With MD1 at L = 1 the trip at fast with VSUP 1.4 V was 1.085 V, near the 1.0 V bound. Fix:
+  MD1 L = 4 (1.215 V); MD2 at L = 4 too would have put slow with VSUP 3.6 V at 2.31 V.
+- Pull-ups of two devices in series drew 1.9 to 2.2 uA per amplifier at VSUP 3.6 V. Fix: four
+  in series (about 1 uA on the high rail, 22 to 51 nA on the low rail).
+- Bench vdd_absent: VDD's return first took 200 us (a typing slip, 5.00052 for 5.00034 s),
+  found by counting time points per stretch; the 10 ms average held one time point (10 ms
+  maximum step, no breakpoint there): breakpoints added; the default solver took 162 s at tt,
+  KLU 109 s with the same figures.
+- Bench pa_hold: its low-rail case silently ran at the high rail (604 nA reported instead of
+  36 nA): the loop labels were read as vector names in `if`, and vectors made with `let` are
+  lost when `op` opens a new plot. Fix: numeric loop codes, results kept in shell variables.
+
+### PMOS cascode bias (B5)
+- What failed: VCP near 0.25 V at every corner; PMOS cascode A in triode at tt and fast
+  (margin -194 and -577 mV, bench pa_sat), the load mirror at unequal Vsd (1.37 against 1.44 V
+  at tt, 1.39 against 1.75 V at fast). Cause: VCP = VDD - Vsg - IB x 150 kohm; IB x R grows
+  with temperature and the sink ran out of headroom. Fix: a replica of the load in triode
+  under a diode-connected replica cascode (XMLR, XMCR): VCP 1.14 / 1.33 / 1.48 V, cascode
+  margins at least 230 mV, the loads' Vsd equal within 9 mV.
+- With the new bias and the cascodes' body at VDD, cascode B had 1.5 V at slow; the kit's
+  impact-ionisation current there (0.22 uA, strong at ss -40 C) left V1 into the well and
+  stage 1's gain at slow fell to 58 dB (73 dB before). Fix: the PMOS cascodes and their replica
+  in wells of their own, body at source: the current returns through the load, 92 dB.
+- The pa_sat bench's first convergence check (tail 5.5 to 6.5 x IB1) refused a true operating
+  point at slow, where the tail runs at 5.36 x IB1 (Vsd about 0.4 V). Fix: 4.5 to 7.
+- Exploration decks run outside signoff without the kit's compatibility mode (`ngbehavior=hsa`)
+  gave wrong device behaviour (impact ionisation at fast, stage-1 gain 69 dB against 84). Fix: a
+  `.spiceinit` with it, checked against the pm bench's figure, before any sizing.
+
+### Quiescent current (B2)
+- What failed: idle power 14.68 mW at fast against 12 mW (6.19 / 9.90 mW at slow / tt); each
+  amplifier's quiescent current 1.42 / 2.29 / 3.42 mA at slow / tt / fast, 3.9 mA on the high
+  rail at tt. Cause: it followed the constant-gm bias (fast-to-tt 1.35) through the stage-2
+  tails and a chain from tail to output current that spread another -6 / +5 %, and in that
+  chain the A side's copy limiter set the idle (MXO in triode at 32 to 49 mV, the copy 0.44 of
+  MPB1's current). Fix: a loop holds the smaller output current against a threshold-referenced
+  current (cells/pa_ota.spice, last section). Attempts on the way:
+- Tried, not kept: the stage-2 tails, VR2 and VBN from the threshold-referenced current alone
+  (8.82 / 8.57 / 8.60 uA at slow / tt / fast): 2.45 / 2.95 / 3.42 mA, the chain's own spread
+  remained.
+- Tried, not kept: the same less a PTAT part (fast-to-tt 0.86): 2.14 / 2.17 / 2.10 mA, but the
+  stage-2 tails fell to 26 uA at fast (55 before) and pm's state 4 at fast fell to 36.3 deg
+  (its -180 degree crossing 4.0 MHz, was 6.6): the tails set the heavy states' gate-node poles.
+- Tried, not kept: VBN from the flat reference with the tails left on the bias cell turned the
+  corners round (3.24 / 2.23 / 1.85 mA): the idle rested on the limiters.
+- Tried, not kept: path devices 1/7 (idle one eighth of the tail) with flat 60 uA tails and
+  limiters: 1.62 / 1.70 / 1.81 mA, idle met, but the bridge's unloaded common-mode loop at fast
+  fell to 4.88 dB of gain margin (floor 6 dB), and narrowing DB to lift its pole saturated
+  stage 2 at slow with OUT at 0.2 V sinking 125 mA (loop gain at 3 kHz 37.8 dB at 36 um).
+- The loop's first cut coupled into the heavy-drive states: with the integrator at 1.8 pF and
+  5 kohm of degeneration its crossover was near 10 MHz (an estimate from the pair's gm), and
+  pm's state 5 at fast (MN sinking on the high rail, MP the smaller current) fell to 33.4 deg.
+  Fix: CE about 10 pF and 100 kohm of degeneration (state 5 back to 53.8 deg); doubling CE
+  again changed no margin.
+- Its second cut pinned QE at 0.13 V at fast (the pair's tail was the constant-gm current,
+  13.9 uA there, while the loop needed 1.8 uA), so the MP sense copy on QE fell into triode and
+  the quiescent current rose to 2.88 mA. Fix: the pair's tail from the flat reference and the
+  IC mirror at 0.7, so QE balances mid-range (1.70 / 0.93 / 0.54 V).
+- A node name of the loop (NCD) was already a node of the VCN chain, and the first run shorted
+  them (quiescent current 7.5 mA at tt). Fix: the loop's nodes all start with Q.
+- At the held 2.16 mA at fast (3.42 mA before) the bridge's unloaded common-mode loop had
+  5.7 dB of gain margin (6.0 dB once the cascode bias of B5 was joined): the gate-node poles
+  sit lower at the lower current. Fix: CZ from 4.5 to 7 pF, 6.5 dB, phase margin worst 48.2 deg
+  at fast (8 pF: 6.8 dB and 47.2 deg; 6 pF: 6.0 dB and 49.2 deg).

@@ -5,7 +5,8 @@ The project's own review of the design against the design review of the plan
 of the plan (cases 1 and 2). Each finding names the bench or run that tests it and its
 result. A finding whose run misses stays listed as a miss.
 
-Runs named here:
+Runs named here (the revision's own runs are listed with its table, "Review of the built
+specification"):
 - **CI run**: `signoff run signoff/rebrail.toml` of the first cut's commit (2026-12-22,
   schematic netlists, tt, slow and fast): the first table below, written before the review
   of the first cut; its figures are that cut's.
@@ -64,6 +65,12 @@ Figures of the sign-off run unless another run is named.
 - The power amplifier's quiescent current on the high rail is 2.8 to 6.2 mA over 30
   mismatch samples (`pa_dc`, tt; 1.8 to 2.9 mA on the low rail); idle power is judged on
   the low rail only.
+- After the power amplifier's DC revision (revision run; table "Review of the built
+  specification"): R9 at slow 46.1 dB at 3 kHz (met) and 35.6 dB at 10 kHz (missed by
+  0.4 dB); phase margin worst 48.2 deg at fast (design 55 deg); the bridge's common-mode gain
+  margin 6.5 dB at fast (design 10 dB); the quiescent current on the high rail is held by the
+  loop (2.36 mA at tt, nominal; not rerun under mismatch). The items above are the first
+  cut's figures.
 - Own rows of the review of the first cut, on the pending list with their figures:
   idle_offset, idle_power_mismatch, click (F3) and mode_departure (F4); see the table
   "Review of the first cut".
@@ -103,6 +110,48 @@ named. A miss stays listed as a miss (and on the pending list).
 | The processor drawn | `layout/processor.py` (klayout.db): preamp pair common-centroid with dummies, divider and ladder as interleaved unit segments with dummies at both ends, each comparator's pair and cross-coupled loads mirrored about one axis, mux switches in one orientation, straight metal, ports labelled in the top cell; 419.2 x 681.8 um = 285,800 um2 | sign-off run: `signoff run signoff/processor.toml` | SIGNOFF PASS: lock, drc, lvs, pex and processor_threshold 250.56 / 250.35 mV at tt, 250.05 / 249.94 at slow, 250.60 / 250.38 at fast (each polarity, ideal 10 uA sinks) | met |
 | The processor extracted in the channel | `signoff/rebrail.toml` lists the processor with its layout and the project's extraction (Magic's netlist with each MOS's parallel fingers merged, every capacitor kept: layout/merge_fingers.py); the noise bench is a command bench that finds the on switches' fingers by their terminal nets | sign-off run: every channel bench | every channel bench ran on the extracted processor; noise: two merged devices per on gate, switch noise 0.30 uV of 29.6 uV at tt | met |
 | CI budget | the mismatch rows kept to one 300 us transient (click) and a 250 us ramp (thresh); thd80 and the onset benches shortened (the onset rows, first cut to tt, run at every corner again once a run was measured at 1.7 and 0.9 CPU-minutes) | sign-off run; `.ci/run` prints the CPU time and each bench's share | 510 s and 60 CPU-minutes on 8 cores (budget 1800 s, 180 CPU-minutes) | met |
+
+## Review of the built specification
+
+The power amplifier's DC revision (the review of the built specification, B1 to B5). Runs:
+- **Revision run**: `.ci/run` on a clean clone of the merge that carries B1, B2 and B5 (commit
+  2e9709a, 2026-12-22, 8 cores, empty HOME): `make test`, both sign-off runs, every channel
+  bench with the processor drawn and extracted; figures from its
+  `build/signoff/rebrail/spec/values.csv`. Green: SIGNOFF OPEN for the channel (every failing
+  item pending), SIGNOFF PASS for the processor.
+- **Before**: the sign-off run of the table "Review of the first cut" and, where named, runs of
+  the cell before this revision at the corner named.
+- **One-amplifier deck**: an operating point of one amplifier (pa_dc's circuit) fed by the bias
+  cell, low rail, output at 0.7 V (a temporary deck, not kept), `signoff sim` at each corner.
+
+Budget, written before the design (P7): the idle bench's power split at each corner, before the
+revision (`signoff sim signoff/rebrail.toml idle` at each corner on the cell before it, and the
+one-amplifier deck for the split of VSUP's current), and the quiescent current each amplifier may
+draw so that the channel stays within 12 mW with 0.8 mW to spare at fast:
+
+| corner | VDD side | VSUP other than the output stages (two amplifiers) | quiescent current, each amplifier | idle | quiescent current allowed |
+|---|---|---|---|---|---|
+| slow (before) | 1.63 mW | 0.57 mW (202 uA each) | 1.42 mA | 6.19 mW | up to 3.5 mA (thd_10mw at slow wants at least today's 1.4 mA) |
+| tt (before) | 2.54 mW | 0.94 mW (335 uA each) | 2.29 mA | 9.90 mW | up to 3.1 mA |
+| fast (before) | 3.77 mW | 1.40 mW (501 uA each) | 3.42 mA | 14.68 mW | up to 2.15 mA with the VDD side as it was |
+| slow (after) | 1.83 mW | 0.71 mW (252 uA each) | 2.19 mA | 8.72 mW | |
+| tt (after) | 2.82 mW | 0.92 mW (329 uA each) | 2.13 mA | 9.71 mW | |
+| fast (after) | 4.12 mW | 1.16 mW (413 uA each) | 2.16 mA | 11.19 mW | |
+
+The reference the loop follows: a threshold-referenced current, Vgs of MQ1 across 90 kohm of
+res_high_po (MQ1 biased by the constant-gm current), 8.82 / 8.57 / 8.60 uA at slow / tt / fast:
+fast-to-tt ratio 1.00 (the constant-gm bias cell's is 1.35). The loop adds 0.26 to 0.35 mW on
+VDD for the two amplifiers.
+
+| finding | what was done | bench or run | result | status |
+|---|---|---|---|---|
+| B1: the output stage conducts from VSUP when VDD is absent | a hold powered from VSUP alone in each pa_ota: a detector (MD1 on VDD over the diode MD2, about two thresholds, mirrored into HN against a weak pull-up) and two inverters drive MHA (A to VSUP) and MHB (B to GND) while VDD is below the trip; own row vdd_absent_current, bench vdd_absent (the whole channel, low rail held by the rail source, VDD at 0 for 5 s) | revision run: vdd_absent at every corner; block bench pa_hold (signoff/blocks.toml) at every corner | 0.0095 / 0.0070 / 0.061 uA from VSUP 5 s after VDD has gone at tt / slow / fast (limit 10 uA; 259 mA at tt before the hold); A within 0.012 mV of VSUP and B within 0.001 mV of GND at 5 s; fall: peak I(VSUP) 4.92 mA at tt (the idle current: no surge), charge 0.041 uC; V(OUTP)-V(OUTN) 0.085 mV through the fall and 24.5 mV through VDD's return at tt. Trip (pa_hold) 1.84 / 1.51 / 1.21 V at VSUP 1.4 V and 2.22 / 1.92 / 1.65 V at VSUP 3.6 V (slow / tt / fast), released at VDD 3.0 V on both rails at every corner; own current 22 to 51 nA per amplifier on the low rail, 0.60 to 0.93 uA on the high rail | met |
+| B1, found on the way (not fixed) | every start-up with VSUP already held: before stage 2 has bias, A sits near 0.04 V, and when the bias arrives MSB lifts B before MZO (at most 200 uA into MP's 130 pF gate) lifts A, so MP and MN conduct together | vdd_absent and every bench's start-up, tt | a 660 mA spike from VSUP for about 0.35 us (0.15 to 0.18 uC), with and without the hold; the outputs also move (0.70 -> 0.05 -> 1.40 V) while VDD falls from about 2.5 V to the trip | open (signoff/pending, powerup_vsup_spike): the sequenced start and the VDD-domain detector of the next issue, or the hold kept until stage 2 is biased |
+| B2: the quiescent current is set open-loop | a loop in each pa_ota senses MP's current (copies of the X diode, 1/400 of MP) and MN's (one 20/0.5 unit of MN, cascoded), takes the smaller (a current-mode minimum selector), integrates its difference from IREF on about 10 pF and adds a common current to both stage-2 path diodes; the pairs' path devices 1/7 of their partners so the pairs alone stay below the target at every corner; CZ 7 pF. The sense copies and IREF are single small devices (not multi-unit); the limiters still idle near their old points (MXO at 41 mV, MNB2 at 37 mV at tt, pa_dc), but the quiescent current no longer rests on them. Own row idle_power_corners | revision run: idle at every corner; one-amplifier deck at each corner; pa_dc at tt (low and high rail) | idle 8.72 / 9.71 / 11.19 mW at slow / tt / fast (limit 12 at each; was 6.19 / 9.90 / 14.68); quiescent current 2.19 / 2.13 / 2.16 mA each amplifier (was 1.42 / 2.29 / 3.42), high rail at tt 2.36 mA (was 3.9); under mismatch (one-amplifier deck, 20 samples at tt) 1.70 to 2.73 mA, sigma 0.24 mA (was 1.88 to 2.86, sigma 0.30). Attempts that were not kept are in docs/failures.md | met |
+| B2, distortion and loop gain re-checked | thd10 at every corner; pm's loop gain at 3 and 10 kHz (R9); the datasheet's THD at 10 mW against frequency | revision run; curve runs `signoff sim signoff/curves.toml thd_freq --corner tt --at f=1000,3000,10000` | thd_10mw 0.0242 / 0.0333 / 0.0219 % at tt / slow / fast (was 0.021 / 0.035 / 0.015 %); THD at 10 mW at 1, 3 and 10 kHz at tt: 0.024 / 0.073 / 0.25 % (was 0.021 / 0.063 / 0.21 %, the datasheet's curve run); loop gain at 3 kHz, least of the five states: 48.4 / 46.1 / 50.5 dB at tt / slow / fast (was 49.7 / 45.3 / 50.1: R9's 46 dB now met at slow), at 10 kHz 38.0 / 35.6 / 40.1 dB (under R9's 36 dB at slow by 0.4 dB, the idle state) | met (R9 at 10 kHz at slow a miss of a design target, no row) |
+| B2, margins at fast | pm and pm_bridge at every corner | revision run | phase margin worst 48.2 deg at fast (was 53.7), gain margin 8.4 dB (was 7.6); bridge common mode 51.8 deg and 6.5 dB (was 56.6 deg and 6.9 dB), differential 49.9 deg and 11.4 dB (was 54.4 deg and 10.4 dB) | met |
+| B5: the PMOS cascode bias | VCP from a replica of the load in triode under a diode-connected replica cascode (XMLR 6.5/8, XMCR 20/2, 10 uA), replacing the 30-unit chain; the PMOS cascodes in their own wells (body at source), so the kit's impact-ionisation current at ss -40 C returns through the load; own row cascode_sat_margin, bench pa_sat (every stage-1 device's margin printed) | revision run: pa_sat at every corner | cascodes' least margin 460 / 655 / 230 mV at tt / slow / fast (limit 100 mV; PMOS cascode A was -194 / 254 / -577 mV before); VCP 1.33 / 1.14 / 1.48 V; the loads' Vsd equal within 9 mV (0.742 / 0.747 V at tt; 1.37 / 1.44 V before); least margin of any stage-1 device 197 / 161 / 219 mV (the folding sinks at slow); stage-1 gain at slow 92 dB; gain ratio 2.0002 / 2.0000 / 2.0005 | met |
+| B3: output offset (figure only; the calibration is a later issue) | nothing changed for it; recorded after the revision | revision run: click, 30 samples at tt | idle_offset 0.43 to 16.2 mV across the speaker (was 0.49 to 22.1 mV; the draws differ with the device list, so the samples are not paired); idle_power_mismatch 8.98 to 12.34 mW, one sample over 12 mW (was 8.51 to 12.57); click 45 to 622 mV (was 38 to 559) | missed (pending), not worse than before |
 
 ## Decisions on the open rows
 
