@@ -7,7 +7,8 @@ pa_sat: saturation margins of the power amplifier's stage 1 at idle (design revi
 * The input DC is (5 REF - 0.7)/4 + dvin, dvin corrected twice from .op so that OUT lands on 0.7 V.
 * Printed (mV): the saturation margin |Vds| - |Vdsat| of every stage-1 device (tail, both inputs,
 * both folding sinks, both NMOS cascodes, both PMOS cascodes, both loads), the loads' Vsd, VCP
-* and VCN; sat_cascode_min_mv (the least of the four cascodes) and sat_min_mv (the least of all).
+* and VCN; sat_cascode_min_mv (the least of the four cascodes) and sat_min_mv (the least of all);
+* also the quiescent loop's two cascodes (sat_loop_cas_p_mv, sat_loop_cas_n_mv), printed only.
 * A failed .op silently becomes a transient one (tool notes): the deck checks what it solved and
 * quits with an error unless the bias cell sinks 4 to 25 uA from each pin, the tail carries 4.5
 * to 7 times IB1 (5.4 at slow, where its Vsd is about 0.4 V), the loads carry equal currents to
@@ -138,6 +139,11 @@ end
 if sm_load_b < amin
   let amin = sm_load_b
 end
+* the quiescent loop's two cascodes (sense copies of MP and MN, gate VCN; printed, not in the row)
+let sm_lcas_p = 1e3*(abs(@m.xa.x2.xmspc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xa.x2.xmspc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+let sm_lcas_n = 1e3*(abs(@m.xa.x2.xmsnc.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xa.x2.xmsnc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+echo "sat_loop_cas_p_mv = $&sm_lcas_p"
+echo "sat_loop_cas_n_mv = $&sm_lcas_n"
 echo "sat_cascode_min_mv = $&cmin"
 echo "sat_min_mv = $&amin"
 .endc
