@@ -150,7 +150,7 @@ VDD for the two amplifiers.
 | B2: the quiescent current is set open-loop | a loop in each pa_ota senses MP's current (copies of the X diode, 1/400 of MP) and MN's (one 20/0.5 unit of MN, cascoded), takes the smaller (a current-mode minimum selector), integrates its difference from IREF on about 10 pF and adds a common current to both stage-2 path diodes; the pairs' path devices 1/7 of their partners so the pairs alone stay below the target at every corner; CZ 7 pF. The sense copies and IREF are single small devices (not multi-unit); the limiters still idle near their old points (MXO at 41 mV, MNB2 at 37 mV at tt, pa_dc), but the quiescent current no longer rests on them. Own row idle_power_corners | revision run: idle at every corner; one-amplifier deck at each corner; pa_dc at tt (low and high rail) | idle 8.72 / 9.71 / 11.19 mW at slow / tt / fast (limit 12 at each; was 6.19 / 9.90 / 14.68); quiescent current 2.19 / 2.13 / 2.16 mA each amplifier (was 1.42 / 2.29 / 3.42), high rail at tt 2.36 mA (was 3.9); under mismatch (one-amplifier deck, 20 samples at tt) 1.70 to 2.73 mA, sigma 0.24 mA (was 1.88 to 2.86, sigma 0.30). Attempts that were not kept are in docs/failures.md | met |
 | B2, distortion and loop gain re-checked | thd10 at every corner; pm's loop gain at 3 and 10 kHz (R9); the datasheet's THD at 10 mW against frequency | revision run; curve runs `signoff sim signoff/curves.toml thd_freq --corner tt --at f=1000,3000,10000` | thd_10mw 0.0242 / 0.0333 / 0.0219 % at tt / slow / fast (was 0.021 / 0.035 / 0.015 %); THD at 10 mW at 1, 3 and 10 kHz at tt: 0.024 / 0.073 / 0.25 % (was 0.021 / 0.063 / 0.21 %, the datasheet's curve run); loop gain at 3 kHz, least of the five states: 48.4 / 46.1 / 50.5 dB at tt / slow / fast (was 49.7 / 45.3 / 50.1: R9's 46 dB now met at slow), at 10 kHz 38.0 / 35.6 / 40.1 dB (under R9's 36 dB at slow by 0.4 dB, the idle state) | met (R9 at 10 kHz at slow a miss of a design target, no row) |
 | B2, margins at fast | pm and pm_bridge at every corner | revision run | phase margin worst 48.2 deg at fast (was 53.7), gain margin 8.4 dB (was 7.6); bridge common mode 51.8 deg and 6.5 dB (was 56.6 deg and 6.9 dB), differential 49.9 deg and 11.4 dB (was 54.4 deg and 10.4 dB) | met |
-| B5: the PMOS cascode bias | VCP from a replica of the load in triode under a diode-connected replica cascode (XMLR 6.5/8, XMCR 20/2, 10 uA), replacing the 30-unit chain; the PMOS cascodes in their own wells (body at source), so the kit's impact-ionisation current at ss -40 C returns through the load; own row cascode_sat_margin, bench pa_sat (every stage-1 device's margin printed) | revision run: pa_sat at every corner | cascodes' least margin 460 / 655 / 230 mV at tt / slow / fast (limit 100 mV; PMOS cascode A was -194 / 254 / -577 mV before); VCP 1.33 / 1.14 / 1.48 V; the loads' Vsd equal within 9 mV (0.742 / 0.747 V at tt; 1.37 / 1.44 V before); least margin of any stage-1 device 197 / 161 / 219 mV (the folding sinks at slow); stage-1 gain at slow 92 dB; gain ratio 2.0002 / 2.0000 / 2.0005; the quiescent loop's two cascodes (sense copies of MP and MN) 1549 / 1271 / 1820 mV and 1703 / 1398 / 1997 mV at tt / slow / fast (pa_sat after the revision run, `signoff sim signoff/rebrail.toml pa_sat` at each corner: printed, not in the row) | met |
+| B5: the PMOS cascode bias | VCP from a replica of the load in triode under a diode-connected replica cascode (XMLR 6.5/8, XMCR 20/2, 10 uA), replacing the 30-unit chain; the PMOS cascodes in their own wells (body at source), so the kit's impact-ionisation current at ss -40 C returns through the load; own row cascode_sat_margin, bench pa_sat (every stage-1 device's margin printed) | revision run: pa_sat at every corner | cascodes' least margin 460 / 655 / 230 mV at tt / slow / fast (limit 100 mV; PMOS cascode A was -194 / 254 / -577 mV before); VCP 1.33 / 1.14 / 1.48 V; the loads' Vsd equal within 9 mV (0.742 / 0.747 V at tt; 1.37 / 1.44 V before); least margin of any stage-1 device 197 / 161 / 219 mV (the folding sinks at slow); stage-1 gain at slow 92 dB; gain ratio 2.0002 / 2.0000 / 2.0005; the quiescent loop's two cascodes: over the sense copy of MP 1703 / 1398 / 1997 mV, of MN 1549 / 1271 / 1821 mV at tt / slow / fast (pa_sat after the revision run, `signoff sim signoff/rebrail.toml pa_sat` at each corner: printed, not in the row) | met |
 | B3: output offset (figure only; the calibration is a later issue) | nothing changed for it; recorded after the revision | revision run: click, 30 samples at tt | idle_offset 0.43 to 16.2 mV across the speaker (was 0.49 to 22.1 mV; the draws differ with the device list, so the samples are not paired); idle_power_mismatch 8.98 to 12.34 mW, one sample over 12 mW (was 8.51 to 12.57); click 45 to 622 mV (was 38 to 559) | missed (pending), not worse than before |
 
 ## Decisions on the open rows
