@@ -200,7 +200,9 @@ XCZ NZ1 V1 sky130_fd_pr__cap_mim_m3_1 w=59.2 l=59.2 $ across Rz, about 7 pF (4.5
 * The stage-2 pairs alone give less than the target at every corner (path device 1/7 of its
 * partner: 0.69 / 1.05 / 1.49 mA at slow / tt / fast), so IC stays positive: 3.1 / 2.6 /
 * 1.8 uA at each path diode at idle. Held quiescent current 2.19 / 2.13 / 2.16 mA at slow / tt /
-* fast (was 1.42 / 2.29 / 3.42 mA with the open-loop chain); idle bench 8.72 / 9.70 / 11.18 mW.
+* fast (was 1.42 / 2.29 / 3.42 mA with the open-loop chain; read on the loop's own commit before
+* the cascode bias and the hold were joined, 2.16 mA at fast again after); idle bench 8.72 / 9.71 /
+* 11.19 mW in the revision run.
 * Reference: IREF from a threshold-referenced current, Vgs of MQ1 across RQ: MQ1's threshold
 * falls as RQ falls (fast: hot, ff, low resistors), so the current is flat: 8.82 / 8.57 / 8.60 uA
 * at slow / tt / fast (fast-to-tt 1.00); the constant-gm bias cell's is 1.35.
@@ -214,7 +216,7 @@ XCZ NZ1 V1 sky130_fd_pr__cap_mim_m3_1 w=59.2 l=59.2 $ across Rz, about 7 pF (4.5
 XMB2Q QD IB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ 10 uA bias of MQ1 (mirror of IB2)
 XMQ1 QD QS GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 m=5 mult=5 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ Vgs device, wide (low overdrive) so Vgs stays near Vth: 40/2 alone gave 9.53 / 9.62 / 10.07 uA
 XMQ2 QP QD QS GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ follower into RQ; QD at 1.9 to 2.2 V leaves the bias mirror 0.8 V at slow, VDD 3.0
-XCQ QD GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF: dominant pole of the MQ1-MQ2 loop (QS, a low-impedance node, is the second)
+XCQ QD GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF: dominant pole of the MQ1-MQ2 loop (QS, a low-impedance node, is the second); the loop's margin was not run on its own, only inside the amplifier's benches
 XMPQ QP QP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ reference diode, 8.6 uA
 * RQ: 18 units of 5 kohm (90 kohm): Vgs(MQ1) / RQ = 8.6 uA
 XRQ1 QS QR1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 1/18
@@ -236,7 +238,7 @@ XRQ16 QR15 QR16 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 1
 XRQ17 QR16 QR17 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 17/18
 XRQ18 QR17 GND GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 18/18
 * error node QE
-XMQR QE QP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4.2 L=1 ad={4.2*0.29} as={4.2*0.29} pd={2*(4.2+0.29)} ps={2*(4.2+0.29)} $ IREF 4.4 to 4.6 uA (0.42 of the reference): sets the held quiescent current
+XMQR QE QP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4.2 L=1 ad={4.2*0.29} as={4.2*0.29} pd={2*(4.2+0.29)} ps={2*(4.2+0.29)} $ IREF 4.4 to 4.6 uA (0.42 of the reference diode's width, at a lower Vsd): sets the held quiescent current
 XMSP2 QE X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=7.4 L=1 ad={7.4*0.29} as={7.4*0.29} pd={2*(7.4+0.29)} ps={2*(7.4+0.29)} $ IP out of QE: 7.4/80 of the X diode; QE (0.5 to 1.7 V) near X's level keeps the copy at X's Vds
 XMSP1 QSPC X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=7.4 L=1 ad={7.4*0.29} as={7.4*0.29} pd={2*(7.4+0.29)} ps={2*(7.4+0.29)} $ IP out of QM, the same copy
 XMSPC QM VCN QSPC GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ cascode: XMSP1's drain near XMSP2's, not at QM (1.8 to 2.7 V)
@@ -257,7 +259,7 @@ XMC1 GND QE QCS1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad={20*0.29} as={20*0
 XMC2 QIC VR2 QCS2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ pair, reference side on VR2 (1 V)
 XMNCD QIC QIC GND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=2 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ IC diode
 XMSCA DA QIC GND GND sky130_fd_pr__nfet_g5v0d10v5 W=7 L=2 ad={7*0.29} as={7*0.29} pd={2*(7+0.29)} ps={2*(7+0.29)} $ IC into the A path (0.7 of the diode: balance near half the tail)
-XMSCB DB QIC GND GND sky130_fd_pr__nfet_g5v0d10v5 W=6.1 L=2 ad={6.1*0.29} as={6.1*0.29} pd={2*(6.1+0.29)} ps={2*(6.1+0.29)} $ IC into the B path, 0.87 of XMSCA: the B path's gain to the output is 1.15 times the A path's, so IC moves both output currents alike
+XMSCB DB QIC GND GND sky130_fd_pr__nfet_g5v0d10v5 W=6.1 L=2 ad={6.1*0.29} as={6.1*0.29} pd={2*(6.1+0.29)} ps={2*(6.1+0.29)} $ IC into the B path, 0.87 of XMSCA: the B path's gain from path current to output current read 1.15 times the A path's in the open-loop chain before the loop (one-amplifier deck, tt), so IC moves both output currents about alike (not rechecked with the loop)
 
 *** VDD-absent hold (VSUP) ***
 * Design review of the built specification, B1: every current of stages 2 and 3 comes from
