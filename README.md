@@ -40,8 +40,8 @@ signoff/rebrail.toml`, every channel bench on the drawn and extracted processor;
 `build/signoff/rebrail/spec/values.csv` of that run. The commit carries the power amplifier's
 DC revision (the review of the built specification: the VDD-absent hold, the quiescent-current
 loop and the wide-swing cascode bias; `docs/review.md`, "Review of the built specification");
-the commits after it change documents, the pending list's reasons and two printed figures of
-the bench pa_sat (the quiescent loop's cascodes; its row's figure is unchanged in `signoff sim`
+the commits after it change documents, comments (pa_ota, the configuration), the pending list's
+reasons and two printed figures of the bench pa_sat (the quiescent loop's cascodes; its row's figure is unchanged in `signoff sim`
 of pa_sat at each corner after it). The datasheet, `docs/datasheet.md`, gives every row
 with its margin, the curves and the measured statements. tt: typical, 27 C, VDD 3.3 V; slow:
 ss, -40 C, VDD 3.0 V, high R and C; fast: ff, 85 C, VDD 3.6 V, low R and C. Every row below ran
