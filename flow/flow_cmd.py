@@ -8,7 +8,9 @@ then the routed block's timing, antennas, cells and area (flow/report.tcl) and t
 Magic rule deck over its GDS (flow/magic_drc.tcl). Prints, as "name = number":
 
   setup_slack_slow_ns, setup_slack_fast_ns, setup_slack_ns (worst of both), and the same
-  for hold; setup_violations and hold_violations (violating endpoints, both corners);
+  for hold, with the 5 % derate (late paths x 1.05, early x 0.95, cells and nets);
+  setup_violations and hold_violations (violating endpoints, both corners, derated); the
+  same figures without the derate, named *_noderate*;
   drv_violations (Liberty's slew and capacitance limits); route_drc_violations (the
   detailed router's own check), magic_drc_violations (the kit's Magic deck, cells
   included) and drc_violations (their sum); antenna_violations (violating pins of
@@ -147,25 +149,30 @@ def main():
     if loaded:
         fail("drivers without parasitics: " + " ".join(loaded))
 
+    # the slacks with the 5 % derate (the figures judged) and without it (printed beside)
+    if not re.search(r"^report: derate late 1\.05 early 0\.95, cells and nets\s*$", rep, re.M):
+        fail("report.log: the 5 % derate was not applied (no 'report: derate' line)")
     corners = ["slow", "fast"]
     out = {}
-    for kind in ("setup", "hold"):
-        worst = None
-        nviol = 0
-        for c in corners:
-            s = number(figs, f"{kind}_slack_{c}_ns")
-            n = number(figs, f"{kind}_violations_{c}", int)
-            e = number(figs, f"{kind}_endpoints_{c}", int)
-            if e == 0:
-                fail(f"no {kind} endpoints at corner {c}")
-            out[f"{kind}_slack_{c}_ns"] = s
-            worst = s if worst is None else min(worst, s)
-            nviol += n
-            ep = re.search(rf"^report: {kind} at {c}: worst endpoint (\S+)", rep, re.M)
-            print(f"{kind} at {c}: worst endpoint {ep.group(1) if ep else '?'}, "
-                  f"{e} endpoints timed")
-        out[f"{kind}_slack_ns"] = worst
-        out[f"{kind}_violations"] = nviol
+    for suffix in ("", "_noderate"):
+        for kind in ("setup", "hold"):
+            worst = None
+            nviol = 0
+            for c in corners:
+                s = number(figs, f"{kind}_slack_{c}{suffix}_ns")
+                n = number(figs, f"{kind}_violations_{c}{suffix}", int)
+                e = number(figs, f"{kind}_endpoints_{c}{suffix}", int)
+                if e == 0:
+                    fail(f"no {kind} endpoints at corner {c}")
+                out[f"{kind}_slack_{c}{suffix}_ns"] = s
+                worst = s if worst is None else min(worst, s)
+                nviol += n
+                ep = re.search(rf"^report: {kind}{suffix} at {c}: worst endpoint (\S+)", rep, re.M)
+                if not ep:
+                    fail(f"report.log: no worst {kind}{suffix} endpoint at corner {c}")
+                print(f"{kind}{suffix} at {c}: worst endpoint {ep.group(1)}, {e} endpoints timed")
+            out[f"{kind}_slack{suffix}_ns"] = worst
+            out[f"{kind}_violations{suffix}"] = nviol
     out["drv_violations"] = (number(figs, "max_slew_violations", int)
                              + number(figs, "max_cap_violations", int))
     out["unconstrained_warnings"] = unconstrained

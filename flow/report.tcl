@@ -31,35 +31,50 @@ set ::sta_recovery_removal_checks_enabled 1
 
 # worst slack and violating endpoints at each corner: max (setup, recovery, the bounds of
 # set_max_delay) and min (hold, removal). An endpoint reached in two path groups (a
-# register's D pin from CLK and from a bounded input) counts once, at its worst.
-foreach corner $::env(CORNERS) {
-  foreach {kind md} {setup max hold min} {
-    set paths [find_timing_paths -path_delay $md -scenes $corner -sort_by_slack \
-      -group_path_count 100000 -endpoint_path_count 1]
-    if { [llength $paths] == 0 } {
-      error "no $kind paths at corner $corner"
-    }
-    set worst [lindex $paths 0]
-    set ends [dict create]
-    foreach p $paths {
-      set e [get_full_name [$p pin]]
-      set s [$p slack]
-      if { ![dict exists $ends $e] || $s < [dict get $ends $e] } {
-        dict set ends $e $s
+# register's D pin from CLK and from a bounded input) counts once, at its worst. SUFFIX
+# names the figures of one derate setting.
+proc slack_figures { suffix } {
+  foreach corner $::env(CORNERS) {
+    foreach {kind md} {setup max hold min} {
+      set paths [find_timing_paths -path_delay $md -scenes $corner -sort_by_slack \
+        -group_path_count 100000 -endpoint_path_count 1]
+      if { [llength $paths] == 0 } {
+        error "no $kind paths at corner $corner"
       }
-    }
-    set nviol 0
-    dict for {e s} $ends {
-      if { $s < 0.0 } {
-        incr nviol
+      set worst [lindex $paths 0]
+      set ends [dict create]
+      foreach p $paths {
+        set e [get_full_name [$p pin]]
+        set s [$p slack]
+        if { ![dict exists $ends $e] || $s < [dict get $ends $e] } {
+          dict set ends $e $s
+        }
       }
+      set nviol 0
+      dict for {e s} $ends {
+        if { $s < 0.0 } {
+          incr nviol
+        }
+      }
+      figure "${kind}_slack_${corner}${suffix}_ns" [format "%.4f" [expr { [$worst slack] * 1e9 }]]
+      puts "report: ${kind}${suffix} at ${corner}: worst endpoint [get_full_name [$worst pin]]"
+      figure "${kind}_endpoints_${corner}${suffix}" [dict size $ends]
+      figure "${kind}_violations_${corner}${suffix}" $nviol
     }
-    figure "${kind}_slack_${corner}_ns" [format "%.4f" [expr { [$worst slack] * 1e9 }]]
-    puts "report: ${kind} at ${corner}: worst endpoint [get_full_name [$worst pin]]"
-    figure "${kind}_endpoints_${corner}" [dict size $ends]
-    figure "${kind}_violations_${corner}" $nviol
   }
 }
+
+# without derate, for comparison
+slack_figures "_noderate"
+
+# on-chip variation: late paths x 1.05, early paths x 0.95, cell and net delays, clock and
+# data (the specification's 5 % derate); every figure below is timed with it
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -late -net_delay 1.05
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -early -net_delay 0.95
+puts "report: derate late 1.05 early 0.95, cells and nets"
+slack_figures ""
 
 # the combinational paths of the architecture's entry latency, at the slow corner
 set p [lindex [find_timing_paths -path_delay max -scenes slow -sort_by_slack \
