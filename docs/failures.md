@@ -458,3 +458,34 @@ ideal sinks).
   5.7 dB of gain margin (6.0 dB once the cascode bias of B5 was joined): the gate-node poles
   sit lower at the lower current. Fix: CZ from 4.5 to 7 pF, 6.5 dB, phase margin worst 48.2 deg
   at fast (8 pF: 6.8 dB and 47.2 deg; 6 pF: 6.0 dB and 49.2 deg).
+
+## Review of the DC revision (faults, measurement tests, derate, start-up)
+
+### Planted faults (D1)
+- The controller's test could not be the catch of a fault: the bench ctl ran `make -s
+  test-rtl`, which exits 1 on any failed check, so a broken controller left the row
+  controller_test without a figure ("not measured") instead of failing it on its count, and
+  the sign-off does not count a bench that stops as a catch. Fix: the bench runs `make -s
+  ctl-count`, which prints the test's counts and exits 0 when the test reached its last line
+  (1 only when it did not finish or vvp crashed); with the swapped attack and decay pins the
+  row reads 10 failed checks of 95 (`signoff sim signoff/rebrail.toml ctl` on a patched copy).
+- The model's fault: the first slip tried, IREF's mirror (XMQR) drawn at 42 um for 4.2 um,
+  moved the model's figures but failed no row: the loop's own range (the IC pair's tail, the
+  flat 8.6 uA) caps the quiescent current near 1.9 times its target (idle 15.7 mW at tt,
+  efficiency_steps 34.66 %, model_agreement 1.979 points; `signoff sim ... model --corner tt`
+  on a patched copy). A slip in the stage-2 tail reference (XMNT at W=4 or W=10 for W=40)
+  passes the limiters and draws over 1 A from the high rail, so the model bench stops on the
+  transistor 80 mW run's broken rail condition (VSUP 0.33 / 0.23 V below VDD) and gives no
+  figure. Kept: the loop's reference diode (XMPQ) at W=1 for W=10, which raises IREF and the
+  IC pair's tail together: idle 22.3 mW at tt, efficiency_steps 31.60 % (at least 33),
+  model_agreement 1.59 points (the same runs).
+- Where each fault is aimed, and what each was measured to do on a patched copy before it was
+  listed: the nulling resistor left out, phase_margin 21.0 / 34.0 / 12.7 deg at tt / slow /
+  fast (bench pm); one unit of the preamp's pair on side B, lvs fails on the pair's widths
+  (3150 against 3200 um on side A, 3250 on side B).
+
+### The flow's derate (D3)
+- flow/report.tcl timed the routed controller with no derate. Fix: the slacks are figured
+  without it first and then with late paths x 1.05 and early paths x 0.95 on cell and net
+  delays (`set_timing_derate`); the derated ones are judged. `make flow-report` (2026-12-23):
+  setup 1.398 -> 1.230 ns at slow, hold 0.178 -> 0.167 ns at fast.
