@@ -127,6 +127,14 @@ echo "npts = $&npts"
     # the model bench's runner and reader: ngspice on one thread, any error stops the run,
     # each echoed figure once and finite
     text, cpu = mc.Runner(sdir, None, None, False).run(name)
+    eff, got = case_efficiency(text, name, nsamp)
+    return eff, got, cpu
+
+
+def case_efficiency(text, name, nsamp):
+    """Efficiency (%) of a case from its run's log: the energy into 8 ohm over the energy
+    drawn; stops on a missing or non-finite figure, a non-positive energy, or fewer time
+    points than samples."""
     got = mc.echoed(text, ("e_out", "e_vdd", "e_vsup", "e_dvdd", "vs_max", "vs_min", "npts"),
                     name)
     e_in = got["e_vdd"] + got["e_vsup"] + got["e_dvdd"]
@@ -134,7 +142,17 @@ echo "npts = $&npts"
         die(f"{name}: non-positive energy")
     if got["npts"] < nsamp:
         die(f"{name}: {got['npts']:.0f} time points for {nsamp} samples")
-    return got["e_out"] / e_in * 100.0, got, cpu
+    return got["e_out"] / e_in * 100.0, got
+
+
+def samples_pct(data, vl, vhigh, lim):
+    """The closed form's arithmetic on the record's own samples (time, V(INP), V(INN) a
+    line; the last line only ends the last sample's hold): the differential output 2 (INP -
+    INN) at 6 dB, the rail vl while |output| <= LIM and vhigh above; efficiency, %."""
+    x = 2.0 * (data[:-1, 1] - data[:-1, 2])
+    ax = np.abs(x)
+    rail = np.where(ax <= lim, vl, vhigh)
+    return np.mean(x * x) / np.mean(rail * ax) * 100
 
 
 def main():
@@ -165,7 +183,7 @@ def main():
                          capture_output=True, text=True)
     if gen.returncode != 0:
         die(f"tests/cases/gauss_audio.py failed: {gen.stdout.strip()} {gen.stderr.strip()}")
-    print(gen.stdout.strip())
+    record_figures = gen.stdout.strip()
     data = np.loadtxt(record)
     if data.shape != (a.samples + 1, 3) or not np.all(np.isfinite(data)):
         die(f"{record}: {data.shape}, not {a.samples + 1} finite lines of 3")
@@ -181,16 +199,16 @@ def main():
 
     # the closed forms (section 4) and the same arithmetic on the record's own samples
     sigma = vhigh / 10 ** (CREST_DB / 20)
-    x = 2.0 * (data[:-1, 1] - data[:-1, 2])        # the differential output, 6 dB: 2 (INP - INN)
-    ax = np.abs(x)
     for name, vl, lim in (("class_b", vhigh, vhigh), ("class_g", vlow, vlow)):
         outs.append((f"{name}_closed_pct", closed_form(sigma, vl, vhigh, lim) * 100, "%.5g"))
-        rail = np.where(ax <= lim, vl, vhigh)
-        outs.append((f"{name}_samples_pct", np.mean(x * x) / np.mean(rail * ax) * 100, "%.5g"))
+        outs.append((f"{name}_samples_pct", samples_pct(data, vl, vhigh, lim), "%.5g"))
     outs.append(("seed", a.seed, "%d"))
     for name, val, fmt in outs:
         if not math.isfinite(val):
             die(f"{name} is not finite")
+    # the record's own figures, printed with the rest once every check has passed
+    print(record_figures)
+    for name, val, fmt in outs:
         print(f"{name} = {fmt % val}")
 
 

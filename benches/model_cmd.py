@@ -262,16 +262,21 @@ echo "fall_n = $&fall_n"
 """
 
 
-def threshold_run(r):
-    r.deck("threshold", "model block run: threshold and hysteresis of each polarity", THRESH)
-    text, cpu = r.run("threshold")
+def threshold_params(text):
+    """Thresholds and hystereses of each polarity from the threshold run's log."""
     f = echoed(text, ("rise_p", "fall_p", "rise_n", "fall_n"), "threshold run")
     p = {"vth_p": f["rise_p"], "vth_n": f["rise_n"],
          "hyst_p": f["rise_p"] - f["fall_p"], "hyst_n": f["rise_n"] - f["fall_n"]}
     for k in ("hyst_p", "hyst_n"):
         if p[k] <= 0:
             die(f"threshold run: no hysteresis ({k} = {p[k]:.4g} V)")
-    return p, cpu
+    return p
+
+
+def threshold_run(r):
+    r.deck("threshold", "model block run: threshold and hysteresis of each polarity", THRESH)
+    text, cpu = r.run("threshold")
+    return threshold_params(text), cpu
 
 
 # ---- block run 2: the channel's levels, gains, headroom and quiescent currents ----------
@@ -476,6 +481,22 @@ def tone_80(deck_text):
     return upk / math.sqrt(1.0 + (fc / f) ** 2), f
 
 
+def step_energies(text, nseg, vlow, vdd):
+    """The energies that the stepping tone's run echoed, and the energy drawn from VDD, VSUP
+    and DVDD; stops when the rail was not low late in each 5 mW level and high late in each
+    200 mW level, or an energy is not positive."""
+    e = echoed(text, ["e_out", "e_vdd", "e_vsup", "e_dvdd"] + [f"vs{k}" for k in range(nseg)],
+               "steps run")
+    for k in range(nseg):
+        want = vlow if k % 2 == 0 else vdd
+        if abs(e[f"vs{k}"] - want) > 0.1:
+            die(f"steps run: VSUP {e[f'vs{k}']:.4g} V late in level {k}, not {want:.4g} V")
+    e_in = e["e_vdd"] + e["e_vsup"] + e["e_dvdd"]
+    if e_in <= 0 or e["e_out"] <= 0:
+        die("steps run: non-positive energy")
+    return e, e_in
+
+
 def main():
     sdir = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -607,15 +628,7 @@ echo "e_dvdd = $&e_dvdd"
     r.deck("steps", "model on the stepping tone (row efficiency_steps)",
            model_body(mline, rail, drive, control, vdd, dvdd), kit=False)
     text, cpu_st = r.run("steps")
-    e = echoed(text, ["e_out", "e_vdd", "e_vsup", "e_dvdd"] + [f"vs{k}" for k in range(nseg)],
-               "steps run")
-    for k in range(nseg):
-        want = vlow if k % 2 == 0 else vdd
-        if abs(e[f"vs{k}"] - want) > 0.1:
-            die(f"steps run: VSUP {e[f'vs{k}']:.4g} V late in level {k}, not {want:.4g} V")
-    e_in = e["e_vdd"] + e["e_vsup"] + e["e_dvdd"]
-    if e_in <= 0 or e["e_out"] <= 0:
-        die("steps run: non-positive energy")
+    e, e_in = step_energies(text, nseg, vlow, vdd)
 
     # ---- figures
     out = []
@@ -659,6 +672,7 @@ echo "e_dvdd = $&e_dvdd"
     for name, val, fmt in out:
         if not math.isfinite(val):
             die(f"{name} is not finite")
+    for name, val, fmt in out:
         print(f"{name} = {fmt % val}")
 
 

@@ -49,6 +49,24 @@ def read_terms(path):
     return terms
 
 
+def transfer(path):
+    """Frequency and |Z| of a transfer file (wrdata of one real vector of an AC run over
+    the band); a missing, short, garbled or non-finite file, or one that does not span
+    20 Hz to 20 kHz, stops the run."""
+    if not os.path.exists(path):
+        die(f"{path} not found")
+    try:
+        z = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        die(f"{path}: unparsed: {str(e).splitlines()[0]}")
+    if z.shape[0] < 2 or z.shape[1] != 2 or not np.all(np.isfinite(z)):
+        die(f"{path}: {z.shape}, not two finite columns (frequency, |Z|)")
+    f, mag = z[:, 0], z[:, 1]
+    if f[0] > 20.0 * (1 + 1e-6) or f[-1] < 20e3 * (1 - 1e-6) or np.any(np.diff(f) <= 0):
+        die(f"{path}: frequencies {f[0]:.4g} to {f[-1]:.4g} Hz do not span 20 Hz to 20 kHz")
+    return f, mag
+
+
 def leaves(terms, prefix):
     """The terms of one total (onoise_total...) that no finer term refines."""
     names = [n for n in terms if n.startswith(prefix) and n != prefix]
@@ -62,9 +80,12 @@ def leaves(terms, prefix):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    temp_c = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    try:
+        temp_c = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    except ValueError:
+        temp_c = math.nan
     if math.isnan(temp_c):
-        die("SIGNOFF_TEMP is not set")
+        die("SIGNOFF_TEMP is not set or not a number")
     kt4 = 4.0 * K_BOLTZ * (temp_c + 273.15)
     op_path = os.path.join(folder, "op.txt")
     if not os.path.exists(op_path):
@@ -89,9 +110,14 @@ def main():
             f = line.split()
             if not f:
                 continue
-            if len(f) != 3:
+            try:
+                if len(f) != 3:
+                    raise ValueError
+                switches.append((f[0].lower(), float(f[1]), f[2]))
+            except ValueError:
                 die(f"unparsed line in switches.txt: {line.rstrip()}")
-            switches.append((f[0].lower(), float(f[1]), f[2]))
+    if not switches:
+        die("switches.txt names no on-switch device")
     on_id = {f"onoise_total.{name}.id" for name, _, _ in switches}
 
     # Other fully-on NMOS devices (the select decoders' and gate drivers' devices that
@@ -130,8 +156,7 @@ def main():
     for name, gds, zfile in switches:
         if not (math.isfinite(gds) and gds > 0):
             die(f"gds of {name} is {gds}")
-        z = np.loadtxt(os.path.join(folder, zfile))
-        f, mag = z[:, 0], z[:, 1]
+        f, mag = transfer(os.path.join(folder, zfile))
         sw = kt4 * gds * trapezoid(mag ** 2, f)
         sw_total += sw
         print(f"# {name}: gds {gds:.4g} S, {math.sqrt(sw) * 1e6:.4g} uVrms")

@@ -91,6 +91,28 @@ def flatten(subs, name, prefix, netmap, out):
                     out)
 
 
+def gate(devs, a, tag):
+    """The transmission gate from net A to its output net (a name holding TAG that ends in
+    OUTS, or REF): the output net and its devices (name, kind). The output node OUTS of
+    each mux3 is the net that the linear gate shares with the series resistors, found as
+    the non-A terminal of the devices whose other terminal is A. Stops unless exactly one
+    such output net is found and its devices are of both kinds."""
+    found = {}
+    for name, kind, d, g, s in devs:
+        other = s if d == a else d if s == a else None
+        if other is None or other == a:
+            continue
+        if tag in other and (other.endswith("outs") or other == "ref"):
+            found.setdefault(other, []).append((name, kind))
+    if len(found) != 1:
+        die(f"the gate from {a} ({tag}): {len(found)} candidate output nets {sorted(found)}")
+    (outnet, members), = found.items()
+    kinds = {k for _, k in members}
+    if kinds != {"n", "p"}:
+        die(f"the gate from {a} to {outnet} has devices of kinds {sorted(kinds)} only")
+    return outnet, members
+
+
 def main():
     sdir = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
@@ -112,27 +134,9 @@ def main():
     if not devs:
         die("no MOS device found in the processor")
 
-    # the output node OUTS of each mux3: the net that the linear gate shares with the
-    # series resistors; found as the non-V2N terminal of the devices whose other terminal is V2N
-    def gate(a, tag):
-        found = {}
-        for name, kind, d, g, s in devs:
-            other = s if d == a else d if s == a else None
-            if other is None or other == a:
-                continue
-            if tag in other and (other.endswith("outs") or other == "ref"):
-                found.setdefault(other, []).append((name, kind))
-        if len(found) != 1:
-            die(f"the gate from {a} ({tag}): {len(found)} candidate output nets {sorted(found)}")
-        (outnet, members), = found.items()
-        kinds = {k for _, k in members}
-        if kinds != {"n", "p"}:
-            die(f"the gate from {a} to {outnet} has devices of kinds {sorted(kinds)} only")
-        return outnet, members
-
-    outs_p, gp = gate("v2n", "xmuxp")
-    outs_n, gn = gate("v2p", "xmuxn")
-    ref, gr = gate("vref_lin", "ref")
+    outs_p, gp = gate(devs, "v2n", "xmuxp")
+    outs_n, gn = gate(devs, "v2p", "xmuxn")
+    ref, gr = gate(devs, "vref_lin", "ref")
     lines = ["* on-gate devices found by benches/noise_cmd.py (terminal nets)"]
     k = 0
     first = True

@@ -47,6 +47,8 @@ def main():
         if best is None or res < best[0]:
             best = (res, d, g)
     _, d, g = best
+    if not np.isfinite(g):
+        die("no tone at the pins over the last 40 % of the expansions: the gain is not fitted")
     err = np.abs(vd - g * 4.0 * np.interp(t - d, t, u))[w]
     bad = np.flatnonzero(err > 0.1)
     rec = (t[w][bad[-1]] - t[i0]) * 1e6 if bad.size else 0.0

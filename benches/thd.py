@@ -40,6 +40,14 @@ def die(msg):
     _die("thd.py", msg)
 
 
+# the figures, printed together once every check has passed: a run that stops prints none
+OUT = []
+
+
+def emit(line):
+    OUT.append(line)
+
+
 def check_rail(rail, c, sl):
     """Stop (exit 1) when the row's rail condition is broken; print what was held."""
     half = 0.5 * np.min(c["dvddv"][sl])
@@ -56,16 +64,16 @@ def check_rail(rail, c, sl):
             die(f"rail condition broken: an expansion select rose to {sel:.3g} V on a row without expansion")
         if np.max(np.abs(vs - vlow)) > 0.1:
             die(f"rail condition broken: VSUP left the low rail ({np.min(vs):.4g} to {np.max(vs):.4g} V)")
-        print(f"req_hi_max_v = {np.max(c['reqhi']):.4g}")
+        emit(f"req_hi_max_v = {np.max(c['reqhi']):.4g}")
     else:
         if np.min(c["reqhi"]) < half:
             die(f"rail condition broken: REQ_HI fell to {np.min(c['reqhi']):.3g} V on a high-rail row")
         vdd = c["vddv"][sl]
         if np.max(vdd - vs) > 0.1:
             die(f"rail condition broken: VSUP fell {np.max(vdd - vs):.3g} V below VDD")
-        print(f"req_hi_min_v = {np.min(c['reqhi']):.4g}")
-    print(f"vsup_min_v = {np.min(vs):.5g}")
-    print(f"vsup_max_v = {np.max(vs):.5g}")
+        emit(f"req_hi_min_v = {np.min(c['reqhi']):.4g}")
+    emit(f"vsup_min_v = {np.min(vs):.5g}")
+    emit(f"vsup_max_v = {np.max(vs):.5g}")
 
 
 def mode_departure(a, fits, t0, t1):
@@ -99,10 +107,10 @@ def mode_departure(a, fits, t0, t1):
     level_n = np.where(mode == 0, an_l + bn_l * u, np.where(mode == -1, an_e + bn_e * u, on_clamp))
     dp = np.max(np.abs(r["outp"][keep] - level_p)[near]) * 1e3
     dn = np.max(np.abs(r["outn"][keep] - level_n)[near]) * 1e3
-    print(f"mode_changes = {len(change)}")
-    print(f"departure_outp_mv = {dp:.4g}")
-    print(f"departure_outn_mv = {dn:.4g}")
-    print(f"mode_departure_mv = {max(dp, dn):.4g}")
+    emit(f"mode_changes = {len(change)}")
+    emit(f"departure_outp_mv = {dp:.4g}")
+    emit(f"departure_outn_mv = {dn:.4g}")
+    emit(f"mode_departure_mv = {max(dp, dn):.4g}")
 
 
 def main():
@@ -124,12 +132,16 @@ def main():
     dt = np.median(np.diff(t))
     period = 1.0 / a.f
     n_per = int(round(period / dt))
-    if abs(n_per * dt - period) > 1e-3 * dt * n_per:
-        die("the time step does not divide the period")
     n = n_per * a.cycles
-    if len(t) < n:
+    if n < 2 or len(t) < n:
         die(f"only {len(t)} points, {n} needed for {a.cycles} cycles")
     sl = slice(len(t) - n, len(t))
+    if np.max(np.abs(np.diff(t[sl]) - dt)) > 1e-3 * dt:
+        die("the time grid of the analysed cycles is not uniform (no linearize?)")
+    # the n points span whole cycles to 1 % of a step: a pure tone then reads under 0.001 %
+    # THD (a tolerance of 0.1 % of the period let a 0.3 us step read 0.018 %)
+    if abs((t[-1] - t[-n]) * n / (n - 1) - a.cycles * period) > 0.01 * dt:
+        die("the time step does not divide the period")
     check_rail(a.rail, c, sl)
     vd = c["outp"][sl] - c["outn"][sl]
 
@@ -144,14 +156,14 @@ def main():
     thd = np.sqrt(np.sum(np.square(harm))) / fund * 100.0
     vac = vd - np.mean(vd)
     pout = np.mean(vac ** 2) / a.rload
-    print(f"thd_pct = {thd:.6g}")
-    print(f"vpk_v = {fund:.6g}")
-    print(f"pout_mw = {pout * 1e3:.6g}")
+    emit(f"thd_pct = {thd:.6g}")
+    emit(f"vpk_v = {fund:.6g}")
+    emit(f"pout_mw = {pout * 1e3:.6g}")
 
     vs = c["vsup"][sl]
     op, on = c["outp"][sl], c["outn"][sl]
     head = np.min(np.minimum.reduce([op, on, vs - op, vs - on]))
-    print(f"headroom_v = {head:.6g}")
+    emit(f"headroom_v = {head:.6g}")
 
     u = (c["inp"][sl] - c["inn"][sl]) / 2.0
     if a.modes:
@@ -179,22 +191,22 @@ def main():
         (bp_l, ap_l), (bn_l, an_l), _, _ = fits["lin"]
         (bp_e, ap_e), _, _, on_clamp = fits["expp"]
         _, (bn_e, an_e), op_clamp, _ = fits["expn"]
-        print(f"outp_dc_lin_v = {ap_l:.5g}")
-        print(f"outn_dc_lin_v = {an_l:.5g}")
-        print(f"outp_dc_exp_v = {ap_e:.5g}")
-        print(f"outn_dc_exp_v = {an_e:.5g}")
-        print(f"outn_clamp_v = {on_clamp:.5g}")
-        print(f"outp_clamp_v = {op_clamp:.5g}")
-        print(f"gain_ratio_p = {bp_e / bp_l:.5g}")
-        print(f"gain_ratio_n = {bn_e / bn_l:.5g}")
+        emit(f"outp_dc_lin_v = {ap_l:.5g}")
+        emit(f"outn_dc_lin_v = {an_l:.5g}")
+        emit(f"outp_dc_exp_v = {ap_e:.5g}")
+        emit(f"outn_dc_exp_v = {an_e:.5g}")
+        emit(f"outn_clamp_v = {on_clamp:.5g}")
+        emit(f"outp_clamp_v = {op_clamp:.5g}")
+        emit(f"gain_ratio_p = {bp_e / bp_l:.5g}")
+        emit(f"gain_ratio_n = {bn_e / bn_l:.5g}")
         mode_departure(a, fits, t[sl][0], t[sl][-1])
     else:
         bp, ap_ = np.polyfit(u, op, 1)
         bn, an = np.polyfit(u, on, 1)
-        print(f"outp_dc_lin_v = {ap_:.5g}")
-        print(f"outn_dc_lin_v = {an:.5g}")
-        print(f"gain_p = {bp:.5g}")
-        print(f"gain_n = {bn:.5g}")
+        emit(f"outp_dc_lin_v = {ap_:.5g}")
+        emit(f"outn_dc_lin_v = {an:.5g}")
+        emit(f"gain_p = {bp:.5g}")
+        emit(f"gain_n = {bn:.5g}")
 
     if "ivdd" in c:
         for need in ("ivsup", "idvdd", "vddv", "dvddv"):
@@ -204,8 +216,9 @@ def main():
                       + c["dvddv"][sl] * c["idvdd"][sl])
         if pin <= 0:
             die("non-positive supply power")
-        print(f"pin_mw = {pin * 1e3:.6g}")
-        print(f"efficiency_pct = {pout / pin * 100.0:.6g}")
+        emit(f"pin_mw = {pin * 1e3:.6g}")
+        emit(f"efficiency_pct = {pout / pin * 100.0:.6g}")
+    print("\n".join(OUT))
 
 
 if __name__ == "__main__":

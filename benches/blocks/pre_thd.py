@@ -1,20 +1,30 @@
 """pre_thd post script: THD of V1P-V1N from the two transient runs of pre_thd.sp
 (u = 0.1 V, then the swing amplitude). Resamples the last 4 whole cycles of 1 kHz on a
 uniform grid, fits harmonics 1..10 (with a quadratic drift term), prints THD over 2..10, the gain per half
-(fundamental of V1P-V1N over that of the source difference) and the output CM."""
+(fundamental of V1P-V1N over that of the source difference) and the output CM. A missing or
+garbled file, or a record shorter than 4 cycles, stops the script (exit 1) with no figure."""
 import os
+import sys
+
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from wrdata import die as _die, load_pairs  # noqa: E402
 
 F0 = 1e3
 NCYC = 4
 NPTS = 4096
 
 
-def thd(path):
-    d = np.loadtxt(path)
-    t = d[:, 0]
-    v1p, v1n, sp, sn = d[:, 1], d[:, 3], d[:, 5], d[:, 7]
+def die(msg):
+    _die("pre_thd.py", msg)
+
+
+def thd(name):
+    t, (v1p, v1n, sp, sn) = load_pairs("pre_thd.py", name, 4)
     t0 = t[-1] - NCYC / F0
+    if t[0] > t0 or np.count_nonzero(t >= t0) < 4 * 10 * NCYC:
+        die(f"{name}: the record holds less than {NCYC} cycles of {F0:g} Hz")
     tu = t0 + np.arange(NPTS) * (NCYC / F0) / NPTS
     vd = np.interp(tu, t, v1p - v1n)
     vs = np.interp(tu, t, sp - sn)
@@ -35,12 +45,12 @@ def thd(path):
     return thd_pct, gain_db, cm.mean(), h[0] / 2, vd.max() / 2, cm.max() - cm.min()
 
 
-d = os.environ.get("SIGNOFF_DIR", ".")
+out = []
 for tag, name in (("u01", "thd_a.txt"), ("uswing", "thd_b.txt")):
-    p = os.path.join(d, name)
-    thd_pct, gain_db, cm, uamp, umax, cmpp = thd(p)
-    print("thd_%s_pct = %.5f" % (tag, thd_pct))
-    print("gain_%s_db = %.4f" % (tag, gain_db))
-    print("vocm_%s_v = %.4f" % (tag, cm))
-    print("u_%s_v = %.4f" % (tag, uamp))
-    print("cm_pp_%s_mv = %.3f" % (tag, cmpp * 1e3))
+    thd_pct, gain_db, cm, uamp, umax, cmpp = thd(name)
+    out += ["thd_%s_pct = %.5f" % (tag, thd_pct),
+            "gain_%s_db = %.4f" % (tag, gain_db),
+            "vocm_%s_v = %.4f" % (tag, cm),
+            "u_%s_v = %.4f" % (tag, uamp),
+            "cm_pp_%s_mv = %.3f" % (tag, cmpp * 1e3)]
+print("\n".join(out))

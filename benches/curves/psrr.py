@@ -39,8 +39,8 @@ def main():
             die("unparsed op.txt")
     if len(vop) != 2 or not all(0.6 < v < 0.8 for v in vop):
         die(f"the operating point is not the linear one: OUTP, OUTN = {vop}")
-    print(f"op_outp_v = {vop[0]:.5g}")
-    print(f"op_outn_v = {vop[1]:.5g}")
+    # the figures, printed together once every check has passed: a run that stops prints none
+    out = [f"op_outp_v = {vop[0]:.5g}", f"op_outn_v = {vop[1]:.5g}"]
     for sup in ("vdd", "vsup"):
         c = load("psrr.py", f"psrr_{sup}.dat", ("frequency", "op_re", "op_im", "on_re", "on_im"),
                  folder)
@@ -55,7 +55,8 @@ def main():
                 mag = abs(v)
                 if not math.isfinite(mag) or mag <= 0:
                     die(f"{sup} {tag} {name or 'diff'}: |V| = {mag}")
-                print(f"psrr_{sup}_{name}{tag}_db = {-20 * np.log10(mag):.4g}")
+                out.append(f"psrr_{sup}_{name}{tag}_db = {-20 * np.log10(mag):.4g}")
+    print("\n".join(out))
 
 
 if __name__ == "__main__":

@@ -15,7 +15,8 @@ implies, after printing the parameter itself as a figure:
                           $SIGNOFF_F (--f F --rail low).
 
 Prints upk_v and pout_set_mw (power), or f_hz (frequency), then all that thd.py prints.
-Exit status: thd.py's, or 1 when the parameter is missing or unusable.
+Exit status: thd.py's, or 1 when the parameter is missing or unusable; when thd.py stops,
+only its message is printed, no figure.
 """
 import os
 import subprocess
@@ -49,9 +50,9 @@ def main():
         upk = param("upk")
         if not 0 < upk < 1:
             die(f"upk = {upk} V is outside 0 to 1 V")
-        print(f"upk_v = {upk:.6g}")
-        # 4 upk peak across 8 ohm: (4 upk)^2 / 16 W
-        print(f"pout_set_mw = {upk * upk * 1e3:.6g}")
+        figs = [f"upk_v = {upk:.6g}",
+                # 4 upk peak across 8 ohm: (4 upk)^2 / 16 W
+                f"pout_set_mw = {upk * upk * 1e3:.6g}"]
         if upk <= U_TH - BAND:
             args = ["--f", "1000", "--cycles", "2", "--rail", "low"]
         elif upk >= U_TH + BAND:
@@ -63,11 +64,15 @@ def main():
         f = param("f")
         if not 10 <= f <= 50e3:
             die(f"f = {f} Hz is outside 10 Hz to 50 kHz")
-        print(f"f_hz = {f:.6g}")
+        figs = [f"f_hz = {f:.6g}"]
         args = ["--f", repr(f), "--cycles", "2", "--rail", "low"]
-    sys.stdout.flush()
-    rc = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "thd.py")] + args).returncode
-    sys.exit(rc)
+    post = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "thd.py")] + args,
+                          capture_output=True, text=True)
+    if post.returncode == 0:
+        print("\n".join(figs))
+    sys.stdout.write(post.stdout)
+    sys.stderr.write(post.stderr)
+    sys.exit(post.returncode)
 
 
 if __name__ == "__main__":
