@@ -24,10 +24,11 @@ dt = np.median(np.diff(t))
 n = int(round(NCYC / F0 / dt))
 if n < 1000 or len(v) < n:
     die("record too short")
-if abs(n * dt - NCYC / F0) > 1e-3 * dt * n:
-    die("the time step does not divide the period")
 if np.max(np.abs(np.diff(t[-n:]) - dt)) > 1e-3 * dt:
     die("the time grid of the analysed cycles is not uniform (no linearize?)")
+# the n points span whole cycles to 1 % of a step (as benches/thd.py)
+if abs((t[-1] - t[-n]) * n / (n - 1) - NCYC / F0) > 0.01 * dt:
+    die("the time step does not divide the period")
 seg = v[-n:]
 spec = np.fft.rfft(seg) / n * 2
 h = np.abs(spec[[NCYC * k for k in range(1, 11)]])

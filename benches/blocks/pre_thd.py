@@ -23,7 +23,8 @@ def die(msg):
 def thd(name):
     t, (v1p, v1n, sp, sn) = load_pairs("pre_thd.py", name, 4)
     t0 = t[-1] - NCYC / F0
-    if t[0] > t0 or np.count_nonzero(t >= t0) < 4 * 10 * NCYC:
+    # the transient's first saved point may fall a step after its start
+    if t[0] - t0 > 5e-3 / F0 or np.count_nonzero(t >= t0) < 4 * 10 * NCYC:
         die(f"{name}: the record holds less than {NCYC} cycles of {F0:g} Hz")
     tu = t0 + np.arange(NPTS) * (NCYC / F0) / NPTS
     vd = np.interp(tu, t, v1p - v1n)
