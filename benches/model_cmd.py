@@ -61,12 +61,13 @@ def die(msg):
 
 
 def spice_num(text):
-    """A SPICE number with its scale suffix (5u, 10m, 1e6, 0.1)."""
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    """A SPICE number with its scale suffix (5u, 10m, 1e6, 0.1, 2meg, 1mil)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[afpnumkgt])?[a-z]*",
+                     text.strip().lower())
     if not m:
         die(f"not a number: {text!r}")
-    scale = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-             "meg": 1e6, "g": 1e9}[m.group(2)]
+    scale = {None: 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+             "mil": 25.4e-6, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}[m.group(2)]
     return float(m.group(1)) * scale
 
 
@@ -482,9 +483,9 @@ def tone_80(deck_text):
 
 
 def step_energies(text, nseg, vlow, vdd):
-    """The energies that the stepping tone's run echoed, and the energy drawn from VDD, VSUP
-    and DVDD; stops when the rail was not low late in each 5 mW level and high late in each
-    200 mW level, or an energy is not positive."""
+    """The energies that the stepping tone's run echoed, the energy drawn from VDD, VSUP
+    and DVDD, and the efficiency (%); stops when the rail was not low late in each 5 mW
+    level and high late in each 200 mW level, or an energy is not positive."""
     e = echoed(text, ["e_out", "e_vdd", "e_vsup", "e_dvdd"] + [f"vs{k}" for k in range(nseg)],
                "steps run")
     for k in range(nseg):
@@ -494,7 +495,7 @@ def step_energies(text, nseg, vlow, vdd):
     e_in = e["e_vdd"] + e["e_vsup"] + e["e_dvdd"]
     if e_in <= 0 or e["e_out"] <= 0:
         die("steps run: non-positive energy")
-    return e, e_in
+    return e, e_in, e["e_out"] / e_in * 100
 
 
 def main():
@@ -628,11 +629,11 @@ echo "e_dvdd = $&e_dvdd"
     r.deck("steps", "model on the stepping tone (row efficiency_steps)",
            model_body(mline, rail, drive, control, vdd, dvdd), kit=False)
     text, cpu_st = r.run("steps")
-    e, e_in = step_energies(text, nseg, vlow, vdd)
+    e, e_in, eff = step_energies(text, nseg, vlow, vdd)
 
     # ---- figures
     out = []
-    out.append(("step_efficiency_pct", e["e_out"] / e_in * 100, "%.5g"))
+    out.append(("step_efficiency_pct", eff, "%.5g"))
     out.append(("step_steps", nseg - 1, "%d"))
     out.append(("step_pout_mw", e["e_out"] / tend * 1e3, "%.5g"))
     out.append(("step_pin_mw", e_in / tend * 1e3, "%.5g"))
