@@ -21,7 +21,6 @@ import os
 import sys
 
 import numpy as np
-from scipy.integrate import trapezoid
 
 K_BOLTZ = 1.380649e-23
 
@@ -157,7 +156,7 @@ def main():
         if not (math.isfinite(gds) and gds > 0):
             die(f"gds of {name} is {gds}")
         f, mag = transfer(os.path.join(folder, zfile))
-        sw = kt4 * gds * trapezoid(mag ** 2, f)
+        sw = kt4 * gds * np.trapezoid(mag ** 2, f)
         sw_total += sw
         print(f"# {name}: gds {gds:.4g} S, {math.sqrt(sw) * 1e6:.4g} uVrms")
     corr = kept + sw_total
