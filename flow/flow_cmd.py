@@ -183,8 +183,8 @@ def main():
     try:
         route = json.loads(read(rj))
         out["route_drc_violations"] = int(route["detailedroute__route__drc_errors"])
-    except (ValueError, KeyError) as e:
-        fail(f"{rj}: no detailed-route DRC count ({e})")
+    except (ValueError, KeyError, TypeError) as e:
+        fail(f"{rj}: no detailed-route DRC count ({e!r})")
     mg = read(os.path.join(work, "magic_drc.log"))
     m = re.search(r"^magic_drc_count: (\d+)\s*$", mg, re.M)
     if not m:
