@@ -1,8 +1,11 @@
 # Rebrail: build, main job and tests. Run from the project's root.
-#   make setup   installs what the project uses (pip: numpy, scipy, matplotlib)
+#   make setup   installs what the project uses (pip: numpy, scipy, matplotlib, pytest)
 #   make demo    the main job: the channel at 10 mW and 80 mW at tt, THD, output DC
 #                of each mode, and build/demo/waveforms.png
-#   make test    the controller's own test, the mult check and the whole sign-off (signoff run)
+#   make test    the measurement scripts' tests, the controller's own test, the mult check and
+#                the whole sign-off (signoff run)
+#   make test-measure  the tests of every script that turns a simulation into a figure
+#                (tests/measure, pytest: no simulation)
 #   make test-mult  every multi-unit device has mult = m (tests/check_mult.py)
 #   make rtl     the controller for d_cosim (build/rtl/controller.vvp)
 #   make model   the Verilog-A model, build/model/rebrail.osdi (OpenVAF; model/model.mk)
@@ -17,7 +20,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/rebrail.toml
 
-.PHONY: setup demo test test-mult signoff lock clean layout layout-png
+.PHONY: setup demo test test-measure test-mult signoff lock clean layout layout-png
 include rtl/rtl.mk
 include flow/flow.mk
 include model/model.mk
@@ -62,9 +65,16 @@ test-mult: layout
 	  cat build/mult_case.out; echo "test-mult: the device without mult in tests/cases was not found"; exit 1; \
 	else echo "test-mult: tests/cases/mult_missing.spice: its device without mult found, as it must be"; fi
 
+# the measurement scripts (benches/, flow/) on synthetic inputs with known answers, the worst
+# of unequal values in both orders, and missing or garbled inputs that must stop them;
+# pytest's exit fails the target on a failed test or on none collected, and tests/measure's
+# conftest on none passed
+test-measure:
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests/measure
+
 # the processor's sign-off (drc, lvs, pex: mostly one core each) runs beside the channel's,
 # its output printed after it; either failing fails the target
-test: rtl layout model test-rtl test-mult
+test: test-measure rtl layout model test-rtl test-mult
 	@mkdir -p build
 	bash tests/run_signoff.sh signoff/processor.toml 2 > build/processor-signoff.out 2>&1 & pid=$$!; \
 	bash tests/run_signoff.sh $(CONFIG) $(JOBS); rc=$$?; \
