@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.integrate import quad
 
-from conftest import load_module, stops
+from conftest import fails, load_module, ok, run, stops
 
 cf = load_module("benches/closedform_cmd.py", "closedform_cmd")
 
@@ -86,3 +86,28 @@ def test_case_efficiency():
 ])
 def test_case_efficiency_bad(capsys, text, message):
     stops(capsys, message, cf.case_efficiency, text, "class_g", 200000)
+
+
+# ---- the record: tests/cases/gauss_audio.py, as the bench runs it -----------------------
+
+def test_gauss_audio(tmp_path):
+    out = tmp_path / "gauss_audio.txt"
+    f = ok(run("tests/cases/gauss_audio.py", ["--seed", "1", "--samples", "20000", "--fs",
+                                               "48000", "--full-scale", "1.65", "--crest-db",
+                                               "15", "--out", str(out)]))
+    data = np.loadtxt(out)
+    assert data.shape == (20001, 3)
+    assert np.array_equal(data[:, 1], -data[:, 2])
+    assert data[1, 0] == pytest.approx(1 / 48000)
+    x = data[:-1, 1] - data[:-1, 2]
+    rms = 1.65 / 10 ** (15 / 20)
+    # 20000 samples: the rms within 2 %, as the record's own figure says
+    assert np.sqrt(np.mean(x * x)) == pytest.approx(rms, rel=0.02)
+    assert f["record_rms_v"] == pytest.approx(np.sqrt(np.mean(x * x)), rel=1e-5)
+    assert f["record_crest_db"] == pytest.approx(20 * np.log10(1.65 / f["record_rms_v"]), abs=1e-3)
+
+
+def test_gauss_audio_bad_argument(tmp_path):
+    fails(run("tests/cases/gauss_audio.py", ["--seed", "1", "--samples", "1", "--fs", "48000",
+                                             "--full-scale", "1.65", "--crest-db", "15", "--out",
+                                             str(tmp_path / "g.txt")]), "samples >= 2")
