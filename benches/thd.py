@@ -139,7 +139,7 @@ def main():
     if np.max(np.abs(np.diff(t[sl]) - dt)) > 1e-3 * dt:
         die("the time grid of the analysed cycles is not uniform (no linearize?)")
     # the n points span whole cycles to 1 % of a step: a pure tone then reads under 0.001 %
-    # THD (a tolerance of 0.1 % of the period let a 0.3 us step read 0.018 %)
+    # THD (tests/measure/test_thd.py)
     if abs((t[-1] - t[-n]) * n / (n - 1) - a.cycles * period) > 0.01 * dt:
         die("the time step does not divide the period")
     check_rail(a.rail, c, sl)

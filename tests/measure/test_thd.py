@@ -257,6 +257,15 @@ def test_step_not_dividing_period(tmp_path):
     fails(run(THD, LOW, tmp_path, ENV), "does not divide the period")
 
 
+def test_step_within_tolerance(tmp_path):
+    # a grid whose two cycles are off by 0.9 % of a step passes, and a pure tone on it
+    # reads under 0.001 % THD
+    t = 0.9e-3 + np.arange(4201) * 0.5e-6 * (1 + 0.009 / 4000)
+    u, op, on = linear(t)
+    write_cols(tmp_path / "tone.dat", tone(u, op, on, t=t))
+    assert ok(run(THD, LOW, tmp_path, ENV))["thd_pct"] < 0.001
+
+
 def test_too_short(tmp_path):
     u, op, on = linear()
     write_cols(tmp_path / "tone.dat", {k: v[:3000] for k, v in tone(u, op, on).items()})

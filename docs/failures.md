@@ -458,3 +458,39 @@ ideal sinks).
   5.7 dB of gain margin (6.0 dB once the cascode bias of B5 was joined): the gate-node poles
   sit lower at the lower current. Fix: CZ from 4.5 to 7 pF, 6.5 dB, phase margin worst 48.2 deg
   at fast (8 pF: 6.8 dB and 47.2 deg; 6 pF: 6.0 dB and 49.2 deg).
+
+## Review of the DC revision: the measurement scripts' tests (D2)
+
+Found by tests/measure (`make test-measure`: each script on synthetic inputs with known
+answers, run as signoff runs it). No deck changed; every tone deck's step divides its period
+(0.5 us at 1 kHz, period/1000 in thd_freq), so no row's figure moves with these fixes
+(thd10 at tt after them: thd_pct 0.02424, `signoff sim signoff/rebrail.toml thd10 --corner tt`,
+commit fd1c67b).
+
+- thd.py and pa_thd.py let a time step that does not divide the period through: the check
+  allowed 0.1 % of the period (two 0.5 us steps at 1 kHz), so a 0.3 us grid passed and a pure
+  1 kHz tone read 0.018 % THD (thd_10mw's limit is 0.05 %). Cause: the tolerance was scaled by
+  the steps in a period. Fix: the analysed points must span whole cycles to 1 % of a step
+  (a pure tone then reads under 0.001 %), and their grid must be uniform (a record written
+  without `linearize` stops the run).
+- onset.py passed a record with no tone at the pins: with INP = INN over the last 40 % of the
+  expansions the fitted gain was 0/0, every error NaN, and recovery_us read 0. Fix: a gain
+  that is not finite stops the run.
+- noise.py integrated a transfer file over whatever band it held: one cut short of 20 kHz read
+  the switches' noise low. Fix: each file must span 20 Hz to 20 kHz.
+- pa_noise.py and pre_noise.py skipped lines that did not parse (a garbled term left out of the
+  totals); pa_noise.py printed 0 uV for a part with no term, pre_noise.py 0 nV for a spot file
+  with no device term, an infinite corner when flicker was the whole total, and `noise_error
+  = 1` as a figure on a failure. pa_lg.py printed a 200 dB gain margin when the phase never
+  passed -180 deg. Fix: each of these stops the run with a message.
+- Figures printed before a stop: thd.py (the rail's figures before a later check), psrr.py
+  (the operating point before a missing file), thd_point.py (the point's parameter before
+  thd.py stopped), pa_lg.py, pa_step.py and pre_thd.py (the first run's before the next file),
+  pa_noise.py (the totals before the spectrum), model_cmd.py (the figures before a non-finite
+  one) and closedform_cmd.py (the record's). Fix: each prints its figures once every check has
+  passed.
+- A missing or garbled input ended in a traceback: an unparsed value in any wrdata file, a
+  missing file in each block script, a null route DRC count in flow_cmd.py, a malformed
+  switches.txt, transfer file or SIGNOFF_TEMP in noise.py, "1.2.3" in model_cmd.py's SPICE
+  number reader (which also read the suffixes t, a and mil as 1). Fix: each stops with one
+  line.
