@@ -4,8 +4,6 @@ extraction (made-up netlists in tests/cases), and in the project's own cells."""
 import glob
 import os
 
-import pytest
-
 from conftest import CASES, ROOT, load_module, stops
 
 nc = load_module("benches/noise_cmd.py", "noise_cmd")
