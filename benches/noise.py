@@ -14,7 +14,8 @@ and prints:
   snr_db              20 log10(1 V / noise_corr)
 Stops (exit 1) when the operating point is not the linear one (op.txt: OUTP and OUTN
 between 0.5 and 0.9 V), on a negative or NaN term of any device other than the named on-switch
-devices' channel noise, on a missing file, or on an unparsed line.
+devices' channel noise, on a missing file, on an unparsed line, or on a transfer file that
+does not span 20 Hz to 20 kHz; no figure is printed then.
 """
 import math
 import os

@@ -11,7 +11,8 @@ prints:
                expansions, once the high rail has long arrived: the amplifiers' own lag
                at 20 kHz is not counted as an error, clipping and its recovery are
   late_headroom_v  least headroom over that last 40 %
-A missing file or column, or a burst that never expands, is an error (exit 1).
+A missing file or column, a burst that never expands, or no tone at the pins over the
+last 40 % is an error (exit 1), and no figure is printed.
 """
 import numpy as np
 

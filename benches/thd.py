@@ -19,7 +19,8 @@ run folder ($SIGNOFF_DIR, else the working directory) and prints figures as
 
 Columns the deck must write (wr_vecnames, wr_singlescale): time, outp, outn, inp, inn,
 vsup, selp_exp, seln_exp, reqhi, vddv, dvddv; optional ivdd, ivsup, idvdd.
-Any missing column or non-finite value is an error (exit 1): no figure is guessed.
+Any missing column or non-finite value, a grid that is not uniform or whose step does not
+divide the period, is an error (exit 1): no figure is guessed, and none is printed.
 
 The row's rail condition (--rail) is checked before any figure is printed; a broken
 condition stops the script (exit 1), so the bench fails rather than being judged:

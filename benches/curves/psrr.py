@@ -10,7 +10,8 @@ and prints, for SUP in vdd, vsup and F in 217, 1k:
   psrr_SUP_outp_F_db  20 log10(1 V / |V(OUTP)|), and _outn_ likewise: each output alone
   psrr_SUP_cm_F_db    20 log10(1 V / |(V(OUTP)+V(OUTN))/2|): the outputs' common mode
 Stops (exit 1) when the operating point is not the linear one (OUTP and OUTN between 0.6
-and 0.8 V), when a file or column is missing, or when a file does not hold 217 Hz and 1 kHz.
+and 0.8 V), when a file or column is missing, or when a file does not hold 217 Hz and 1 kHz;
+no figure is printed then.
 """
 import math
 import os
