@@ -11,7 +11,8 @@ prints:
                expansions, once the high rail has long arrived: the amplifiers' own lag
                at 20 kHz is not counted as an error, clipping and its recovery are
   late_headroom_v  least headroom over that last 40 %
-A missing file or column, or a burst that never expands, is an error (exit 1).
+A missing file or column, a burst that never expands, or no tone at the pins over the
+last 40 % is an error (exit 1), and no figure is printed.
 """
 import numpy as np
 
@@ -47,6 +48,8 @@ def main():
         if best is None or res < best[0]:
             best = (res, d, g)
     _, d, g = best
+    if not np.isfinite(g):
+        die("no tone at the pins over the last 40 % of the expansions: the gain is not fitted")
     err = np.abs(vd - g * 4.0 * np.interp(t - d, t, u))[w]
     bad = np.flatnonzero(err > 0.1)
     rec = (t[w][bad[-1]] - t[i0]) * 1e6 if bad.size else 0.0

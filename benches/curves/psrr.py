@@ -10,7 +10,8 @@ and prints, for SUP in vdd, vsup and F in 217, 1k:
   psrr_SUP_outp_F_db  20 log10(1 V / |V(OUTP)|), and _outn_ likewise: each output alone
   psrr_SUP_cm_F_db    20 log10(1 V / |(V(OUTP)+V(OUTN))/2|): the outputs' common mode
 Stops (exit 1) when the operating point is not the linear one (OUTP and OUTN between 0.6
-and 0.8 V), when a file or column is missing, or when a file does not hold 217 Hz and 1 kHz.
+and 0.8 V), when a file or column is missing, or when a file does not hold 217 Hz and 1 kHz;
+no figure is printed then.
 """
 import math
 import os
@@ -39,8 +40,8 @@ def main():
             die("unparsed op.txt")
     if len(vop) != 2 or not all(0.6 < v < 0.8 for v in vop):
         die(f"the operating point is not the linear one: OUTP, OUTN = {vop}")
-    print(f"op_outp_v = {vop[0]:.5g}")
-    print(f"op_outn_v = {vop[1]:.5g}")
+    # the figures, printed together once every check has passed: a run that stops prints none
+    out = [f"op_outp_v = {vop[0]:.5g}", f"op_outn_v = {vop[1]:.5g}"]
     for sup in ("vdd", "vsup"):
         c = load("psrr.py", f"psrr_{sup}.dat", ("frequency", "op_re", "op_im", "on_re", "on_im"),
                  folder)
@@ -55,7 +56,8 @@ def main():
                 mag = abs(v)
                 if not math.isfinite(mag) or mag <= 0:
                     die(f"{sup} {tag} {name or 'diff'}: |V| = {mag}")
-                print(f"psrr_{sup}_{name}{tag}_db = {-20 * np.log10(mag):.4g}")
+                out.append(f"psrr_{sup}_{name}{tag}_db = {-20 * np.log10(mag):.4g}")
+    print("\n".join(out))
 
 
 if __name__ == "__main__":
