@@ -54,6 +54,11 @@ def test_flow_clean(tmp_path):
     assert f["area_um2"] == pytest.approx(3457, abs=1)
     assert f["utilization_pct"] == pytest.approx(57.6)
     assert f["cmp_to_out_slow_ns"] == pytest.approx(1.834, abs=1e-3)
+    # the judged slacks carry the 5 % derate; the ones without it are printed beside
+    assert f["setup_slack_noderate_ns"] == pytest.approx(12.90, abs=0.01)
+    assert f["hold_slack_noderate_ns"] == pytest.approx(0.2300, abs=1e-4)
+    assert f["setup_slack_fast_noderate_ns"] == pytest.approx(15.50, abs=0.01)
+    assert f["hold_slack_slow_noderate_ns"] == pytest.approx(0.5400, abs=1e-4)
 
 
 def test_flow_violations(tmp_path):
@@ -64,6 +69,10 @@ def test_flow_violations(tmp_path):
     assert f["hold_slack_ns"] == pytest.approx(-0.05)
     assert f["setup_violations"] == 3
     assert f["hold_violations"] == 2
+    # without the derate the same block has no violation: the derated figures are judged
+    assert f["setup_slack_noderate_ns"] == pytest.approx(0.10)
+    assert f["hold_slack_noderate_ns"] == pytest.approx(0.01)
+    assert (f["setup_violations_noderate"], f["hold_violations_noderate"]) == (0, 0)
     assert f["drv_violations"] == 1
     assert f["antenna_violations"] == 1
     assert f["antenna_net_violations"] == 1
@@ -103,6 +112,11 @@ def lines_without(prefix):
     ({"magic_drc.log": lines_without("magic_drc_count")}, "magic_drc.log: no count"),
     ({"magic_drc.log": lambda t: None}, "missing report .*magic_drc.log"),
     ({"report.log": lambda t: ""}, "did not finish"),
+    ({"report.log": lines_without("report: derate")}, "the 5 % derate was not applied"),
+    ({"report.log": lines_without("report: hold_slack_fast_noderate_ns")},
+     "hold_slack_fast_noderate_ns missing"),
+    ({"report.log": lines_without("report: setup_noderate at slow")},
+     "no worst setup_noderate endpoint at corner slow"),
 ])
 def test_flow_broken(tmp_path, edit, message):
     fails(flow(tmp_path, "clean", edit), message)
