@@ -4,7 +4,11 @@ powerup: VDD and VSUP up with DVDD at 0, then DVDD, then RST_N (R6)
 * no switch pair shorts two mux inputs. Steps: VDD (and VSUP, the rail source at the
 * low rail) up in 20 us with DVDD and RST_N at 0, read at 150 us; DVDD up from 200 to
 * 210 us, RST_N still low, read at 350 us; RST_N high at 400 us, read at 550 us.
-* At each step: the output difference and offset, and the pin currents.
+* At each step: the output difference and offset, and the pin currents. Also printed:
+* isup_vdd_rise_peak_ma, the largest I(VSUP) (ammeter Vsupm) from 0 to 200 us, through VDD's
+* rise and the amplifiers' start with VSUP at the low rail (design review of the DC revision,
+* D4: the output devices must not conduct together when stage 2 gets its bias); the deck
+* quits non-zero if that measure finds nothing.
 * The controller in d_cosim drives its outputs to DVDD, so at DVDD = 0 they are 0 V.
 .include $ROOT/cells/processor.spice
 .include $ROOT/cells/poweramp.spice
@@ -67,5 +71,12 @@ echo "out_diff_min_v = $&odmin"
 let vod_mv = abs(vod) * 1e3
 meas tran odpk max vod_mv from=20u to=550u
 echo "out_diff_peak_mv = $&odpk"
+let isrise = -1e30
+meas tran isrise max isup from=0 to=200u
+if isrise < -1e29
+  echo "Error: measure isrise found nothing"
+  quit 1
+end
+echo "isup_vdd_rise_peak_ma = $&isrise"
 .endc
 .end

@@ -26,6 +26,9 @@ vdd_absent: VSUP current with VDD gone and the low rail held (row vdd_absent_cur
 *   isup_idle_ma          I(VSUP) averaged over 250 to 300 us, before the fall, mA
 *   isup_fall_peak_ma     largest I(VSUP) from the start of the fall to 10 ms after it, mA
 *   isup_fall_charge_uc   charge drawn from VSUP over that window (300 us to 10.32 ms), uC
+*   vsup_surge_ma         largest I(VSUP) through VDD's return, from its start (5.00032 s) to
+*                         the end of the record, mA (row vsup_surge: the output devices must
+*                         not conduct together when stage 2 gets its bias back)
 *   a_vsup_p_mv, a_vsup_n_mv   V(A) - V(VSUP) of amplifier P and N at 5.00032 s, mV
 *   b_p_mv, b_n_mv        V(B) of amplifier P and N at 5.00032 s, mV
 *   out_p_v, out_n_v      V(OUTP), V(OUTN) at 5.00032 s, V
@@ -94,6 +97,7 @@ let vbn = v(xch.xampn.x2.b)
 let i5 = -1e30
 let iidle = -1e30
 let ipk = -1e30
+let isr = -1e30
 let qf = -1e30
 let ap = -1e30
 let an = -1e30
@@ -107,6 +111,7 @@ let vend = -1e30
 meas tran i5 avg isup from=4.99032 to=5.00032
 meas tran iidle avg isup from=250u to=300u
 meas tran ipk max isup from=300u to=10.32m
+meas tran isr max isup from=5.00032 to=5.00132
 meas tran qf integ isup from=300u to=10.32m
 meas tran ap find vap at=5.00032
 meas tran an find van at=5.00032
@@ -118,7 +123,7 @@ meas tran vpkf max vodabs from=300u to=10.32m
 meas tran vpkr max vodabs from=5.00032 to=5.00132
 meas tran vend avg vod from=5.00122 to=5.00132
 let nbad = 0
-foreach m i5 iidle ipk qf ap an bp bn op on vpkf vpkr vend
+foreach m i5 iidle ipk isr qf ap an bp bn op on vpkf vpkr vend
   if $m < -1e29
     echo "Error: measure $m found nothing"
     let nbad = nbad + 1
@@ -131,6 +136,7 @@ let vsup_ua_5s = i5 * 1e6
 let isup_idle_ma = iidle * 1e3
 let isup_fall_peak_ma = ipk * 1e3
 let isup_fall_charge_uc = qf * 1e6
+let vsup_surge_ma = isr * 1e3
 let a_vsup_p_mv = ap * 1e3
 let a_vsup_n_mv = an * 1e3
 let b_p_mv = bp * 1e3
@@ -143,6 +149,7 @@ echo "vsup_ua_5s = $&vsup_ua_5s"
 echo "isup_idle_ma = $&isup_idle_ma"
 echo "isup_fall_peak_ma = $&isup_fall_peak_ma"
 echo "isup_fall_charge_uc = $&isup_fall_charge_uc"
+echo "vsup_surge_ma = $&vsup_surge_ma"
 echo "a_vsup_p_mv = $&a_vsup_p_mv"
 echo "a_vsup_n_mv = $&a_vsup_n_mv"
 echo "b_p_mv = $&b_p_mv"
