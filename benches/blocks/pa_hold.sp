@@ -10,8 +10,9 @@ pa_hold: trip and release of pa_ota's VDD-absent hold (section "VDD-absent hold 
 *    from VSUP per amplifier (the pull-ups PU1 and PU2; the inverters carry none at rest), nA.
 * 2) Trip: DC sweeps of VDD from 3.6 V down to 0 (each point starting from the last), with
 *    VSUP at 1.4 V and at 3.6 V: the VDD at which HB crosses VSUP / 2. The detector has no
-*    feedback, so its transfer is single-valued: the release on VDD's return is at the same
-*    VDD. Also printed at VDD = 0: HB (V, = VSUP when held) and HA (mV, 0 when held). Only
+*    feedback, so its transfer is single-valued: on VDD's return the hold starts to let go at
+*    the same VDD, then HA and HB ramp over tens of us (pa_ota, the hold's release: a transient,
+*    not run here). Also printed at VDD = 0: HB (V, = VSUP when held) and HA (mV, 0 when held). Only
 *    the detector's levels are read at low VDD (tool notes: an operating point at
 *    VDD = 0 can be a false one for the amplifier; the held currents come from the transient
 *    bench vdd_absent).
