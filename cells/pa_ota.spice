@@ -287,24 +287,22 @@ XMSCB DB QIC GND GND sky130_fd_pr__nfet_g5v0d10v5 W=6.1 L=2 ad={6.1*0.29} as={6.
 * 0.13 V (1:4 mirror); MD2 stays at L=1, as L=4 lifted the slow corner at VSUP 3.6 V by about
 * 0.1 V, toward the 2.5 V bound.
 * Release (design review of the DC revision, D4): HA (MHA's gate) and HB (MHB's gate) are ramp
-* nodes of about 1.5 pF each, driven hard to their holding levels by HLA and HLB, and let go by
+* nodes of about 1.5 pF each, driven hard to their holding levels by HLA and HLB and let go by
 * copies of stage 2's tail reference (gate VNT: no ramp without stage 2's own current), 20 / 29 /
 * 39 nA at slow / tt / fast, so each moves 13 / 19 / 29 mV/us. First HA rises (a 1:1 PMOS mirror
-* charges it) and MHA lets A go; HB stays at VSUP (MHBW) until HA is within a PMOS threshold of
-* VSUP, then falls, and MHB lets B go. While held, stage 2 drives A and B with its full current
-* (500 uA sink at A, 400 uA source at B) and V1 and the quiescent loop may sit at a rail; MHA and
-* MHB hold A within 40 mV of VSUP and B within 30 mV of GND against it, and each output device
-* turns on only as far as its own hold weakens: never both hard together. On the low rail at slow
-* the mirror's current is cut before HA is up, and HA waits near 1 V (MHA off) until HB is a PMOS
-* threshold below VSUP and MKA lifts it. On the low rail B is let
-* go 41 / 55 / 73 us after stage 2's bias arrives at fast / tt / slow (one-amplifier deck with the
-* bias cell, 8 ohm to 0.7 V, VDD up in 10 us with VSUP held at 1.4 V: a temporary deck, not kept),
-* after the processor's own start has settled; on the high rail each ramp lasts VSUP / 1.4 times
-* longer. While B is held the quiescent loop reads MN's current as zero and drives IC to its top;
-* it settles within about 20 us of B's release.
-* No current at rest: released, HA sits at VSUP (held by MKA), HB at GND, MRAS has cut the
-* mirror's current and MRB has no drain voltage; held with VDD absent, VNT is at GND and every
-* ramp device is off.
+* of the copy charges it) and MHA lets A go; HB stays at VSUP (MHBW) until HA is within a PMOS
+* threshold of VSUP, then falls, and MHB lets B go. While held, stage 2 drives A and B with its
+* full current (500 uA sink at A, 400 uA source at B) and V1 and the quiescent loop may sit at a
+* rail; MHA and MHB hold A within 40 mV of VSUP and B within 30 mV of GND against it, and each
+* output device turns on only as far as its own hold weakens: never both hard together. On the
+* low rail B is let go 41 / 54 / 72 us after stage 2's bias arrives at fast / tt / slow
+* (one-amplifier deck with the bias cell, 8 ohm to 0.7 V, VDD up in 10 us with VSUP held at 1.4 V:
+* a temporary deck, not kept), after the processor's own start has settled; on the high rail each
+* ramp lasts about VSUP / 1.4 times longer. While B is held the quiescent loop reads MN's current
+* as zero and drives IC to its top; it settles within about 20 us of B's release.
+* Current at rest: with VDD present the mirror keeps carrying the copy (20 / 29 / 39 nA from VSUP
+* at slow / tt / fast), so HA is driven to VSUP, as an operating point needs; HB sits at GND and
+* MRB carries nothing. With VDD absent VNT is at GND and no ramp device conducts.
 XPU1A N1 GND PU1B VSUP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ PU1 1/4: pull-up of N1, weak (W/L 1/190 for the four)
 XPU1B PU1B GND PU1C VSUP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ PU1 2/4
 XPU1C PU1C GND PU1D VSUP sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)} $ PU1 3/4
@@ -324,15 +322,13 @@ XIBN HLB HLA GND GND sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad={1*0.29} as={1*0.29
 XMDG HN VNT HND GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ copy of the tail reference (10 uA into W=40), in series with MD3: 2.5 uA, 5 x PU2's largest current (0.47 uA, VSUP 3.6 V, fast)
 * ramp of HA (MHA's gate): low while held, then up
 XMHAD HA HLB GND GND sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ HA to GND while held: discharges its 1.5 pF in under 0.5 us
-XMRA RAS VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ ramp current, copy of the tail reference (W/L 1/8 against 40): 20 / 29 / 39 nA at slow / tt / fast
-XMRAS RAD HB RAS GND sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ lets the ramp current flow only while HB is up: cut once B is let go (no current at rest)
+XMRA RAD VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ ramp current, copy of the tail reference (W/L 1/8 against 40): 20 / 29 / 39 nA at slow / tt / fast, only while VDD is present
 XMRAD RAD RAD VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ mirror diode of the ramp current
-XMRAO HA RAD VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ 1:1 copy of it into HA
+XMRAO HA RAD VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ 1:1 copy of it into HA; holds HA at VSUP once it is there
 XCA HA GND sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF; with MHA's gate, 1.5 pF on HA
-XMKA HA HB VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ keeps HA at VSUP once HB is low; weak (L=8): loses to MHAD when the hold comes back
 * ramp of HB (MHB's gate): high while held, then down after HA
 XMHBU HB HLA VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ HB to VSUP while held
-XMRB HB VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ ramp current, the same copy as MRA: pulls HB down once MHBW lets go
+XMRB HB VNT GND GND sky130_fd_pr__nfet_g5v0d10v5 W=1 L=8 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ ramp current, the same copy as MRA: pulls HB down once MHBW lets go; none at rest (HB at GND)
 XMHBW HB HA VSUP VSUP sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)} $ holds HB at VSUP until HA is within a PMOS threshold of VSUP: B is let go after A
 XCB HB GND sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 1.15 pF; with MHB's gate, 1.5 pF on HB
 * the two holding devices

@@ -7,7 +7,8 @@ pa_hold: trip and release of pa_ota's VDD-absent hold (section "VDD-absent hold 
 * 1) Released: operating points at VDD 3.0 V and at the corner's VDD, each with VSUP at the
 *    low rail (1.4 V) and on the high rail (VSUP = VDD): HB (the gate of MHB) and VSUP - HA
 *    (MHA's Vsg), worst of the four, in mV (0 = fully released), and the hold's own current
-*    from VSUP per amplifier (the pull-ups PU1 and PU2; the inverters carry none at rest), nA.
+*    from VSUP per amplifier (the pull-ups PU1 and PU2 and the mirror diode MRAD of HA's ramp;
+*    the inverters carry none at rest), nA.
 * 2) Trip: DC sweeps of VDD from 3.6 V down to 0 (each point starting from the last), with
 *    VSUP at 1.4 V and at 3.6 V: the VDD at which HB crosses VSUP / 2. The detector has no
 *    feedback, so its transfer is single-valued: on VDD's return the hold starts to let go at
@@ -55,7 +56,7 @@ foreach vd 3.0 $vddc
     op
     let hbv = v(xa.x2.hb) * 1e3
     let hav = (v(vsup) - v(xa.x2.ha)) * 1e3
-    let ih = (abs(@m.xa.x2.xpu1d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xa.x2.xpu2d.msky130_fd_pr__pfet_g5v0d10v5[id])) * 1e9
+    let ih = (abs(@m.xa.x2.xpu1d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xa.x2.xpu2d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xa.x2.xmrad.msky130_fd_pr__pfet_g5v0d10v5[id])) * 1e9
     let vsv = v(vsup)
     echo "released at VDD $vd V, VSUP $&vsv V: HB $&hbv mV, VSUP - HA $&hav mV, hold current $&ih nA"
     let hbmax = max(hbv, $hbw)
