@@ -458,3 +458,50 @@ ideal sinks).
   5.7 dB of gain margin (6.0 dB once the cascode bias of B5 was joined): the gate-node poles
   sit lower at the lower current. Fix: CZ from 4.5 to 7 pF, 6.5 dB, phase margin worst 48.2 deg
   at fast (8 pF: 6.8 dB and 47.2 deg; 6 pF: 6.0 dB and 49.2 deg).
+
+## Review of the DC revision
+
+Runs: `signoff sim signoff/rebrail.toml BENCH --corner tt,slow,fast` (and `signoff/blocks.toml`
+for pa_hold) on the commit named; "one-amplifier deck": one poweramp with the bias cell, 8 ohm to
+a 0.7 V source, VSUP held at 1.4 V, VDD 0 for 200 us and then up in 10 us (a temporary deck, not
+kept), and a 20 us version of it that counts time points.
+
+### Supply surge at start-up (D4)
+- What failed: at every start-up with VSUP held, MP and MN conducted together. The largest
+  I(VSUP) of the whole channel through VDD's return in vdd_absent was 648 mA at tt, and through
+  VDD's rise in powerup 653 / 296 / 741 mA at tt / slow / fast (commit 9a6582c, which adds these
+  two measures to the cell before the fix); the review's probe read 192 / 196 / 187 mA for one
+  amplifier. Cause: the hold let go at VDD's trip alone, and stage 2 got its bias a few us later
+  (VDD near 1.9 V at tt) with V1 at a rail. In the channel the amplifiers then drove both
+  outputs to VSUP with A near 0.05 V (the processor's outputs were still starting, V3 near
+  0.05 V); when the processor's outputs rose about 12 us after stage 2's bias (23 us into
+  powerup at tt), the loop turned round: MSB lifted B (up to 400 uA into MN's gate) within a
+  fraction of a us, while A could rise only at MZO's 200 uA into MP's 130 pF, and both output
+  devices were on for about 0.35 us.
+- Fix (cells/pa_ota.spice, section "VDD-absent hold (VSUP)"): the hold's logic falls only when
+  VDD is up and stage 2 has its own bias current (MDG, a copy of the tail reference, in series
+  with the detector's pull-down); then the holds are let go on ramps fed by copies of the tail
+  reference (20 / 29 / 39 nA into 1.5 pF at slow / tt / fast), A first and B when HA is within a
+  PMOS threshold of VSUP; MHA and MHB are wide enough (20 x 20/0.5 and 5 x 20/0.5, were 10/0.5
+  each) to hold A and B against stage 2's full drive. B is let go 41 to 72 us after stage 2's
+  bias on the low rail, after the processor's start. Largest I(VSUP) through VDD's return
+  (row vsup_surge, limit 20 mA) 7.35 / 4.94 / 8.32 mA at tt / slow / fast, through VDD's rise in
+  powerup 7.33 / 4.94 / 8.33 mA (commit 6cd7f6c); one amplifier 3.7 / 1.6 / 9.1 mA (the fast
+  one is load current: OUT overshoots to 0.76 V into 8 ohm to 0.7 V when A is let go).
+- First cut, not kept: the holds as they were (MHA and MHB 10/0.5). With stage 2 biased and V1
+  at a rail, A fell to 0.6 V while HA was still near 0.05 V: MHA was a damper, not a hold, and
+  MP turned on at the start of the ramp. Fix: the wide holds above (A within 37 mV of VSUP and
+  B within 28 mV of GND while held, one-amplifier deck, every corner).
+- B's ramp first waited for A through a switch in series with its current copy (gate HA), and
+  a keeper of HA was two PMOS in series: the switch's inner node, near 0 V at a `uic` start,
+  made ngspice take 5844 time points over the first 20 us of the one-amplifier deck (415
+  before), and the keeper's inner node stopped the transient (timestep too small at 90 ns).
+  Fix: HB is held up by a PMOS from VSUP whose gate is HA (MHBW), the copy sinks straight from
+  HB: 407 points.
+- HA's mirror was then cut once B was let go (a switch with its gate on HB) and a weak keeper
+  (gate HB) held HA at VSUP, for no current at rest. pm and pm_bridge at slow failed (state 4,
+  high rail: "no loop crossover found", commit b0c735a): the operating point's gmin and source
+  stepping failed and ngspice's fallback transient left HA at 0.54 V, that is both holds on.
+  Fix: the mirror keeps its 20 / 29 / 39 nA with VDD present and drives HA to VSUP (no switch,
+  no keeper); the operating point converges in every state at every corner. The hold's own
+  current with VDD present grows by that much (bench pa_hold now counts it).
