@@ -199,7 +199,10 @@ XCZ NZ1 V1 sky130_fd_pr__cap_mim_m3_1 w=59.2 l=59.2 $ across Rz, about 7 pF (4.5
 * device that would turn off is held near the same current (it is the smaller one).
 * The stage-2 pairs alone give less than the target at every corner (path device 1/7 of its
 * partner: 0.69 / 1.05 / 1.49 mA at slow / tt / fast), so IC stays positive: 3.1 / 2.6 /
-* 1.8 uA at each path diode at idle. Held quiescent current 2.19 / 2.13 / 2.16 mA at slow / tt /
+* 1.8 uA at each path diode at idle (the one-amplifier deck with ideal 10 uA bias). With the
+* bias cell (block bench pa_iq_step) IC is 91 / 47 / 30 % of its pair's tail at slow / tt / fast
+* on the low rail and 38 / 24 / 13 % on the high rail: near the top of its range at slow on the
+* low rail and near the bottom at fast on the high rail (signoff/pending, iq_loop_range). Held quiescent current 2.19 / 2.13 / 2.16 mA at slow / tt /
 * fast (was 1.42 / 2.29 / 3.42 mA with the open-loop chain; read on the loop's own commit before
 * the cascode bias and the hold were joined, 2.16 mA at fast again after); idle bench 8.72 / 9.71 /
 * 11.19 mW in the revision run.
@@ -216,7 +219,7 @@ XCZ NZ1 V1 sky130_fd_pr__cap_mim_m3_1 w=59.2 l=59.2 $ across Rz, about 7 pF (4.5
 XMB2Q QD IB2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ 10 uA bias of MQ1 (mirror of IB2)
 XMQ1 QD QS GND GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 m=5 mult=5 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ Vgs device, wide (low overdrive) so Vgs stays near Vth: 40/2 alone gave 9.53 / 9.62 / 10.07 uA
 XMQ2 QP QD QS GND sky130_fd_pr__nfet_g5v0d10v5 W=40 L=2 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)} $ follower into RQ; QD at 1.9 to 2.2 V leaves the bias mirror 0.8 V at slow, VDD 3.0
-XCQ QD GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF: dominant pole of the MQ1-MQ2 loop (QS, a low-impedance node, is the second); the loop's margin was not run on its own, only inside the amplifier's benches
+XCQ QD GND sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF: dominant pole of the MQ1-MQ2 loop (QS, a low-impedance node, is the second); the loop's step (block bench pa_iq_step): 17 to 22 % overshoot, settled within 53 ns at every corner
 XMPQ QP QP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ reference diode, 8.6 uA
 * RQ: 18 units of 5 kohm (90 kohm): Vgs(MQ1) / RQ = 8.6 uA
 XRQ1 QS QR1 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 1/18
@@ -239,7 +242,7 @@ XRQ17 QR16 QR17 GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 1
 XRQ18 QR17 GND GND sky130_fd_pr__res_high_po w=1.41 l=20.49 $ 5 kohm unit, RQ 18/18
 * error node QE
 XMQR QE QP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4.2 L=1 ad={4.2*0.29} as={4.2*0.29} pd={2*(4.2+0.29)} ps={2*(4.2+0.29)} $ IREF 4.4 to 4.6 uA (0.42 of the reference diode's width, at a lower Vsd): sets the held quiescent current
-XMSP2 QE X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=7.4 L=1 ad={7.4*0.29} as={7.4*0.29} pd={2*(7.4+0.29)} ps={2*(7.4+0.29)} $ IP out of QE: 7.4/80 of the X diode; QE (0.5 to 1.7 V) near X's level keeps the copy at X's Vds
+XMSP2 QE X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=7.4 L=1 ad={7.4*0.29} as={7.4*0.29} pd={2*(7.4+0.29)} ps={2*(7.4+0.29)} $ IP out of QE: 7.4/80 of the X diode; QE (0.16 to 1.7 V over the corners and rails, pa_iq_step) near X's level keeps the copy near X's Vds
 XMSP1 QSPC X GND GND sky130_fd_pr__nfet_g5v0d10v5 W=7.4 L=1 ad={7.4*0.29} as={7.4*0.29} pd={2*(7.4+0.29)} ps={2*(7.4+0.29)} $ IP out of QM, the same copy
 XMSPC QM VCN QSPC GND sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)} $ cascode: XMSP1's drain near XMSP2's, not at QM (1.8 to 2.7 V)
 XMSN QSNC B GND GND sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)} $ IN: one 20/0.5 unit of MN (400 units), gate B
