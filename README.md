@@ -137,17 +137,19 @@ the pending list, `signoff/pending`, which CI prints.
 Two commands do all set-up on a fresh machine and run the work:
 
     make setup demo     # the main job: the channel at 10 mW and 80 mW at tt
-    make setup test     # the tests: the controller's own test, the mult check and both signoff runs
+    make setup test     # the tests: measurement tests, the controller's own test, the mult check and both signoff runs
 
 `make demo` draws and extracts the processor (`make layout`), runs the tone deck of `thd10`
 and `thd80` at 10 mW and 80 mW at tt (bench `thd_pwr` of `signoff/curves.toml`, which has no
 rows, so a pending own row does not stop the demo; a failed simulation does), prints THD,
 the output DC of each mode and the expanded-to-linear gain ratio, and writes
-`build/demo/waveforms.png`. `make test` is what `.ci/run` calls: the
-controller's own test, the mult check, `signoff run signoff/processor.toml` (the drawn
-processor: drc, lvs, pex and its threshold row) and `signoff run signoff/rebrail.toml` (every
+`build/demo/waveforms.png`. `make test` is what `.ci/run` calls: the tests of the
+measurement scripts (`make test-measure`, pytest on synthetic inputs), the controller's own
+test, the mult check, `signoff run signoff/processor.toml` (the drawn processor: drc, lvs, pex,
+its threshold row and its planted layout fault) and `signoff run signoff/rebrail.toml` (every
 row of the channel with the processor extracted, the model's rows, the controller's flow and
-its gate netlist's test). `make datasheet` reruns the datasheet's curves (about 20 minutes on
+its gate netlist's test, and the planted faults: each a patch under `tests/faults/` that the
+sign-off applies to a copy of the project and must catch). `make datasheet` reruns the datasheet's curves (about 20 minutes on
 3 cores; not part of CI).
 
 While designing, one bench at one corner:
@@ -173,9 +175,12 @@ While designing, one bench at one corner:
   network, controller in d_cosim, test bed), `benches/blocks/` block benches.
 - `signoff/` the configurations (`rebrail.toml`, the channel; `processor.toml`, the drawn
   processor; `blocks.toml`, block benches), the locked limits' copies and `pending`.
-- `tests/` the sign-off step of `make test`, `check_mult.py` (every multi-unit device has
-  `mult` equal to `m`; its test input in `tests/cases/`) and `cpu_share.py`, each bench's
-  share of the run's simulation time (printed by CI).
+- `tests/` the sign-off step of `make test`; `measure/`, the tests of the measurement
+  scripts (their made-up reports and netlists in `tests/cases/`); `faults/`, the planted faults
+  (deliberate test bug patches, listed as `[[fault]]` in the sign-off configurations);
+  `check_mult.py` (every multi-unit device has `mult` equal to `m`; its test input in
+  `tests/cases/`) and `cpu_share.py`, each bench's share of the run's simulation time (printed
+  by CI).
 - `docs/` the datasheet (`datasheet.md`; its curves by `make datasheet` from the benches of
   `signoff/curves.toml` and `benches/curves/`, drawn by `docs/curves.py`; its row table by
   `docs/datasheet_table.py`), the model (`model.md`), the review table (`review.md`), the
