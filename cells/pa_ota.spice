@@ -276,9 +276,10 @@ XMSCB DB QIC GND GND sky130_fd_pr__nfet_g5v0d10v5 W=6.1 L=2 ad={6.1*0.29} as={6.
 * Two inverters give HLA (low: hold) and HLB (high: hold). MD1's gate draws no current from
 * VDD. No feedback, no hysteresis.
 * Pull-ups PU1 and PU2: four W=0.42 L=20 PMOS in series (W/L 1/190), gates at GND. With VDD
-* present both together draw 22 / 36 / 51 nA from VSUP at slow / tt / fast on the low rail and
-* 658 / 776 / 932 nA on the high rail at the corner's VDD (bench pa_hold); none flows with VDD
-* absent. They lift HN in a few us once VDD has gone.
+* present both together draw 22 / 36 / 51 nA from VSUP at slow / tt / fast on the low rail; with
+* the ramp mirror below the hold draws 42 / 65 / 90 nA on the low rail and 679 / 805 / 972 nA on
+* the high rail at the corner's VDD (bench pa_hold); none flows with VDD absent. The pull-ups
+* lift HN in a few us once VDD has gone.
 * Trip, VDD falling (bench pa_hold): 1.84 / 1.51 / 1.21 V at slow / tt / fast with VSUP 1.4 V,
 * 2.22 / 1.92 / 1.65 V with VSUP 3.6 V (it rises with VSUP, as the pull-up current); the holds
 * start to let go at VDD 3.0 V on both rails at every corner. Sizes from a sweep at tt, ss -40 C

@@ -96,6 +96,7 @@ The project's own rows, from the same run:
 | mode_departure: outputs' departure at the 80 mW tone's mode changes (F4) | <= 20 mV | 201.5 mV | 175.6 mV | 218.2 mV | missed, pending |
 | idle_power_corners: idle power at every corner (B2) | <= 12 mW | 9.71 mW | 8.72 mW | 11.19 mW | met |
 | vdd_absent_current: channel's VSUP current 5 s after VDD has gone, low rail held (B1) | <= 10 uA | 0.0095 uA | 0.0070 uA | 0.061 uA | met |
+| vsup_surge: channel's largest VSUP current through VDD's return, low rail held (D4; `signoff sim` on commit 80da481, not the revision run) | <= 20 mA | 7.34 mA | 4.94 mA | 8.32 mA | met |
 | cascode_sat_margin: stage 1's cascodes, least Vds - Vdsat (B5) | >= 100 mV | 460 mV | 655 mV | 230 mV | met |
 | onset_recovery_20k (stretch, R5) | <= 35 us | 15.5 us | 16.1 us | 14.9 us | met |
 | onset_headroom_20k (stretch, R5) | >= 0.2 V | 0.148 V | 0.163 V | 0.188 V | missed, pending |
@@ -119,9 +120,15 @@ The power amplifier's DC revision (revision run; `docs/review.md`): each amplifi
 current is held by a loop that senses the smaller of the output devices' currents against a
 threshold-referenced current, 2.19 / 2.13 / 2.16 mA at slow / tt / fast (was 1.42 / 2.29 /
 3.42 mA, set open-loop); a hold powered from VSUP keeps both output devices off while VDD is
-absent (trip 1.2 to 2.2 V); stage 1's PMOS cascodes are biased from a replica of the load. Found
-and not fixed: a 660 mA, 0.35 us current spike from VSUP at every start-up with the rail already
-held (`signoff/pending`, powerup_vsup_spike).
+absent (trip 1.2 to 2.2 V); stage 1's PMOS cascodes are biased from a replica of the load. The
+revision left a 650 mA, 0.35 us surge from VSUP at every start-up with the rail already held
+(both output devices on together); since the design review of the DC revision (D4) the hold
+keeps both output devices off until stage 2 has its own bias current and then lets A and B go
+one after the other on slow ramps: the channel's largest VSUP current through VDD's return is
+7.34 / 4.94 / 8.32 mA at tt / slow / fast (own row vsup_surge, at most 20 mA) and through VDD's
+rise in powerup 7.33 / 4.93 / 8.33 mA, from `signoff sim` of vdd_absent and powerup at each
+corner on commit 80da481, not from the revision run; before, on commit 9a6582c, 648 mA at tt and
+653 / 296 / 741 mA (Rebrail design failures, "Supply surge at start-up (D4)").
 
 ## Set-up and use
 

@@ -254,9 +254,11 @@ rail, 2.36 mA on the high rail at tt (one-amplifier runs, docs/review.md).
 channel draws 0.0095 / 0.0070 / 0.061 uA from VSUP at tt / slow / fast (own row
 vdd_absent_current, at most 10 uA); each amplifier holds its output devices off from VSUP
 below a VDD trip of 1.21 to 1.84 V (VSUP 1.4 V) or 1.65 to 2.22 V (VSUP 3.6 V) over the corners
-(block bench pa_hold), and releases at the same level. Not fixed: at each start-up with VSUP
-already held, both output devices conduct together for about 0.35 us (660 mA peak from VSUP,
-tt) before stage 2's bias settles (`signoff/pending`, powerup_vsup_spike).
+(block bench pa_hold), and starts to let go at the same level. Start-up with VSUP already held
+(design review of the DC revision, D4; `signoff sim` on commit 80da481, not the revision run):
+the holds wait for stage 2's own bias current and let the output devices go one after the
+other on slow ramps; the channel's largest VSUP current through VDD's return is 7.34 / 4.94 /
+8.32 mA at tt / slow / fast (own row vsup_surge, at most 20 mA; 648 mA at tt before the fix).
 
 ## Controller
 
@@ -310,6 +312,5 @@ What is not met is listed in `signoff/pending` with its figures and attempts (pr
 CI): the project's own design targets idle_offset (0.43 to 16.2 mV against 10 mV, 30
 samples), idle_power_mismatch (8.98 to 12.34 mW, one sample of 30 over 12 mW), click (45 to
 622 mV against 20 mV), mode_departure (175.6 to 218.2 mV against 20 mV), the stretch row
-onset_headroom_20k (0.148 to 0.188 V against 0.2 V), the start-up current spike from VSUP
-(powerup_vsup_spike) and CI's time budget (ci_budget). Every row of the specification is met
-(revision run).
+onset_headroom_20k (0.148 to 0.188 V against 0.2 V) and CI's time budget (ci_budget). Every
+row of the specification is met (revision run).

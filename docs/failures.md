@@ -478,16 +478,13 @@ kept), and a 20 us version of it that counts time points.
   powerup at tt), the loop turned round: MSB lifted B (up to 400 uA into MN's gate) within a
   fraction of a us, while A could rise only at MZO's 200 uA into MP's 130 pF, and both output
   devices were on for about 0.35 us.
-- Fix (cells/pa_ota.spice, section "VDD-absent hold (VSUP)"): the hold's logic falls only when
-  VDD is up and stage 2 has its own bias current (MDG, a copy of the tail reference, in series
-  with the detector's pull-down); then the holds are let go on ramps fed by copies of the tail
-  reference (20 / 29 / 39 nA into 1.5 pF at slow / tt / fast), A first and B when HA is within a
-  PMOS threshold of VSUP; MHA and MHB are wide enough (20 x 20/0.5 and 5 x 20/0.5, were 10/0.5
-  each) to hold A and B against stage 2's full drive. B is let go 41 to 72 us after stage 2's
-  bias on the low rail, after the processor's start. Largest I(VSUP) through VDD's return
-  (row vsup_surge, limit 20 mA) 7.35 / 4.94 / 8.32 mA at tt / slow / fast, through VDD's rise in
-  powerup 7.33 / 4.94 / 8.33 mA (commit 6cd7f6c); one amplifier 3.7 / 1.6 / 9.1 mA (the fast
-  one is load current: OUT overshoots to 0.76 V into 8 ohm to 0.7 V when A is let go).
+- Fix (cells/pa_ota.spice, section "VDD-absent hold (VSUP)"): the holds are let go on ramps
+  that only copies of stage 2's tail reference can move (20 / 29 / 39 nA into 1.5 pF at slow /
+  tt / fast), A first and B when HA is within a PMOS threshold of VSUP; the logic still lets go
+  at VDD's trip, but nothing moves until stage 2 has its own current. MHA and MHB are wide
+  enough (20 x 20/0.5 and 5 x 20/0.5, were 10/0.5 each) to hold A and B against stage 2's full
+  drive. B is let go 41 to 72 us after stage 2's bias on the low rail, after the processor's
+  start. Figures of the final cell in the last item.
 - First cut, not kept: the holds as they were (MHA and MHB 10/0.5). With stage 2 biased and V1
   at a rail, A fell to 0.6 V while HA was still near 0.05 V: MHA was a damper, not a hold, and
   MP turned on at the start of the ramp. Fix: the wide holds above (A within 37 mV of VSUP and
@@ -503,5 +500,25 @@ kept), and a 20 us version of it that counts time points.
   high rail: "no loop crossover found", commit b0c735a): the operating point's gmin and source
   stepping failed and ngspice's fallback transient left HA at 0.54 V, that is both holds on.
   Fix: the mirror keeps its 20 / 29 / 39 nA with VDD present and drives HA to VSUP (no switch,
-  no keeper); the operating point converges in every state at every corner. The hold's own
+  no keeper); pm's state 4 at slow then converges without the fallback. The hold's own
   current with VDD present grows by that much (bench pa_hold now counts it).
+- The hold's logic also waited for stage 2's current (MDG, a copy of the tail reference in
+  series with the detector's pull-down; trip 1.86 / 1.52 / 1.23 V at VSUP 1.4 V): pm_bridge at
+  slow fell back to a transient operating point in 13 of its operating points and pa_hold at
+  slow in 18 (commit 6cd7f6c; pa_hold then read HA 213 mV short of VSUP, released). The logic
+  then hangs on the bias cell's own start (its zero-current state), which is the likely reason
+  the stepping failed; not probed further.
+  Fix: MDG removed (the ramps already wait for stage 2's current); no fallback in pm,
+  pm_bridge or pa_hold at slow.
+- Figures of the final cell (commit 80da481, `signoff sim` at tt / slow / fast): row vsup_surge
+  7.34 / 4.94 / 8.32 mA (limit 20 mA); largest I(VSUP) through VDD's rise in powerup 7.33 /
+  4.93 / 8.33 mA; vdd_absent_current 0.022 / 0.017 / 0.061 uA; V(OUTP)-V(OUTN) through VDD's
+  return 0.024 / 0.003 / 0.098 mV (24.5 mV at tt before) and powerup_out_diff 0.0036 / 0.0033 /
+  0.0044 mV (1.29 / 1.65 / 0.17 mV in the revision run). Unchanged against the revision run:
+  phase margin 58.9 / 73.4 / 48.2 deg and gain margin 9.8 / 12.7 / 8.4 dB, the bridge's loops
+  63.4 / 78.7 / 51.8 and 60.7 / 75.1 / 49.9 deg, 8.8 / 11.5 / 6.43 and 13.2 / 14.9 / 11.4 dB
+  (6.45 dB at fast on the cell before the fix, the same bench: the holds' added capacitance on
+  A and B), idle power 9.71 / 8.72 / 11.19 mW, thd_10mw 0.0242 % at tt, cascode margin 460 /
+  655 / 230 mV; pa_hold's trips 1.84 / 1.51 / 1.21 V (VSUP 1.4 V) and 2.22 / 1.92 / 1.65 V
+  (VSUP 3.6 V), as before, and the hold's own current 42 / 65 / 90 nA on the low rail (22 / 36 /
+  51 nA before: the ramp mirror) and 679 / 805 / 972 nA on the high rail.

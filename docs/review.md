@@ -146,7 +146,7 @@ VDD for the two amplifiers.
 | finding | what was done | bench or run | result | status |
 |---|---|---|---|---|
 | B1: the output stage conducts from VSUP when VDD is absent | a hold powered from VSUP alone in each pa_ota: a detector (MD1 on VDD over the diode MD2, about two thresholds, mirrored into HN against a weak pull-up) and two inverters drive MHA (A to VSUP) and MHB (B to GND) while VDD is below the trip; own row vdd_absent_current, bench vdd_absent (the whole channel, low rail held by the rail source, VDD at 0 for 5 s) | revision run: vdd_absent at every corner; block bench pa_hold (signoff/blocks.toml) at every corner, run on the hold's own commit 320b55b before it was joined with the loop and the cascode bias (not rerun on the joined cell) | 0.0095 / 0.0070 / 0.061 uA from VSUP 5 s after VDD has gone at tt / slow / fast (limit 10 uA; 259 mA at tt before the hold); A within 0.012 mV of VSUP and B within 0.001 mV of GND at 5 s; fall: peak I(VSUP) 4.92 mA at tt (the idle current: no surge), charge 0.041 uC; V(OUTP)-V(OUTN) 0.085 mV through the fall and 24.5 mV through VDD's return at tt. Trip (pa_hold) 1.84 / 1.51 / 1.21 V at VSUP 1.4 V and 2.22 / 1.92 / 1.65 V at VSUP 3.6 V (slow / tt / fast), released at VDD 3.0 V on both rails at every corner; own current 22 to 51 nA per amplifier on the low rail, 0.60 to 0.93 uA on the high rail | met |
-| B1, found on the way (not fixed) | every start-up with VSUP already held: before stage 2 has bias, A sits near 0.04 V, and when the bias arrives MSB lifts B before MZO (at most 200 uA into MP's 130 pF gate) lifts A, so MP and MN conduct together | vdd_absent and every bench's start-up, tt | a 660 mA spike from VSUP for about 0.35 us (0.15 to 0.18 uC), with and without the hold; the outputs also move (0.70 -> 0.05 -> 1.40 V) while VDD falls from about 2.5 V to the trip | open (signoff/pending, powerup_vsup_spike): the sequenced start and the VDD-domain detector of the next issue, or the hold kept until stage 2 is biased |
+| B1, found on the way (fixed later, D4) | every start-up with VSUP already held: before stage 2 has bias, A sits near 0.04 V, and when the bias arrives MSB lifts B before MZO (at most 200 uA into MP's 130 pF gate) lifts A, so MP and MN conduct together | vdd_absent and every bench's start-up, tt | a 660 mA spike from VSUP for about 0.35 us (0.15 to 0.18 uC), with and without the hold; the outputs also move (0.70 -> 0.05 -> 1.40 V) while VDD falls from about 2.5 V to the trip | fixed after the revision (design review of the DC revision, D4): the hold keeps A and B until stage 2 has its own bias current and lets them go one after the other on slow ramps; own row vsup_surge, largest VSUP current through VDD's return in vdd_absent 7.34 / 4.94 / 8.32 mA at tt / slow / fast (limit 20 mA; 648 mA at tt before), `signoff sim` on commit 80da481 (Rebrail design failures, "Supply surge at start-up (D4)") |
 | B2: the quiescent current is set open-loop | a loop in each pa_ota senses MP's current (copies of the X diode, 1/400 of MP) and MN's (one 20/0.5 unit of MN, cascoded), takes the smaller (a current-mode minimum selector), integrates its difference from IREF on about 10 pF and adds a common current to both stage-2 path diodes; the pairs' path devices 1/7 of their partners so the pairs alone stay below the target at every corner; CZ 7 pF. The sense copies and IREF are single small devices (not multi-unit); the limiters still idle near their old points (MXO at 41 mV, MNB2 at 37 mV at tt, pa_dc), but the quiescent current no longer rests on them. Own row idle_power_corners | revision run: idle at every corner; one-amplifier deck at each corner and pa_dc at tt (low and high rail), both on the loop's own commit b440c6b before the cascode bias and the hold were joined (the deck at fast rerun after joining: 2.16 mA) | idle 8.72 / 9.71 / 11.19 mW at slow / tt / fast (limit 12 at each; was 6.19 / 9.90 / 14.68); quiescent current 2.19 / 2.13 / 2.16 mA each amplifier (was 1.42 / 2.29 / 3.42), high rail at tt 2.36 mA (was 3.9); under mismatch (one-amplifier deck, 20 samples at tt) 1.70 to 2.73 mA, sigma 0.24 mA (was 1.88 to 2.86, sigma 0.30). Attempts that were not kept are in docs/failures.md | met |
 | B2, distortion and loop gain re-checked | thd10 at every corner; pm's loop gain at 3 and 10 kHz (R9); the datasheet's THD at 10 mW against frequency | revision run; curve runs `signoff sim signoff/curves.toml thd_freq --corner tt --at f=1000,3000,10000` | thd_10mw 0.0242 / 0.0333 / 0.0219 % at tt / slow / fast (was 0.021 / 0.035 / 0.015 %); THD at 10 mW at 1, 3 and 10 kHz at tt: 0.024 / 0.073 / 0.25 % (was 0.021 / 0.063 / 0.21 %, the datasheet's curve run); loop gain at 3 kHz, least of the five states: 48.4 / 46.1 / 50.5 dB at tt / slow / fast (was 49.7 / 45.3 / 50.1: R9's 46 dB now met at slow), at 10 kHz 38.0 / 35.6 / 40.1 dB (under R9's 36 dB at slow by 0.4 dB, the idle state) | met (R9 at 10 kHz at slow a miss of a design target, no row) |
 | B2, margins at fast | pm and pm_bridge at every corner | revision run | phase margin worst 48.2 deg at fast (was 53.7), gain margin 8.4 dB (was 7.6); bridge common mode 51.8 deg and 6.5 dB (was 56.6 deg and 6.9 dB), differential 49.9 deg and 11.4 dB (was 54.4 deg and 10.4 dB) | met |
