@@ -287,10 +287,10 @@ XMSCB DB QIC GND GND sky130_fd_pr__nfet_g5v0d10v5 W=6.1 L=2 ad={6.1*0.29} as={6.
 * L=4 too would put the slow corner at VSUP 3.6 V at 2.31 V, near the 2.5 V bound.
 * Release (design review of the DC revision, D4): HA (MHA's gate) and HB (MHB's gate) are ramp
 * nodes of about 1.5 pF each, driven hard to their holding levels by HLA and HLB and let go by
-* copies of stage 2's tail reference (gate VNT), 20 / 29 /
-* 39 nA at slow / tt / fast, so each moves 13 / 19 / 29 mV/us. The logic lets go at the trip,
-* before stage 2 has its bias; until the copies conduct nothing moves (HA stays at GND, MHBW
-* holds HB at VSUP), so the release waits for stage 2's own current. First HA rises (a 1:1 PMOS mirror
+* copies of stage 2's tail reference (gate VNT), 20 / 29 / 39 nA at slow / tt / fast, so each
+* moves 13 / 19 / 29 mV/us. The logic lets go at the trip, before stage 2 has its bias; until the
+* copies conduct nothing moves (HA stays at GND, MHBW holds HB at VSUP), so the release waits for
+* stage 2's own current. First HA rises (a 1:1 PMOS mirror
 * of the copy charges it) and MHA lets A go; HB stays at VSUP (MHBW) until HA is within a PMOS
 * threshold of VSUP, then falls, and MHB lets B go. While held, stage 2 drives A and B with its
 * full current (500 uA sink at A, 400 uA source at B) and V1 and the quiescent loop may sit at a

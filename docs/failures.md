@@ -507,8 +507,7 @@ kept), and a 20 us version of it that counts time points.
   slow fell back to a transient operating point in 13 of its operating points and pa_hold at
   slow in 18 (commit 6cd7f6c; pa_hold then read HA 213 mV short of VSUP, released). The logic
   then hangs on the bias cell's own start (its zero-current state), which is the likely reason
-  the stepping failed; not probed further.
-  Fix: MDG removed (the ramps already wait for stage 2's current); no fallback in pm,
+  the stepping failed; not probed further. Fix: MDG removed (the ramps already wait for stage 2's current); no fallback in pm,
   pm_bridge or pa_hold at slow.
 - Figures of the final cell (commit 80da481, `signoff sim` at tt / slow / fast): row vsup_surge
   7.34 / 4.94 / 8.32 mA (limit 20 mA); largest I(VSUP) through VDD's rise in powerup 7.33 /
@@ -517,8 +516,8 @@ kept), and a 20 us version of it that counts time points.
   0.0044 mV (1.29 / 1.65 / 0.17 mV in the revision run). Unchanged against the revision run:
   phase margin 58.9 / 73.4 / 48.2 deg and gain margin 9.8 / 12.7 / 8.4 dB, the bridge's loops
   63.4 / 78.7 / 51.8 and 60.7 / 75.1 / 49.9 deg, 8.8 / 11.5 / 6.43 and 13.2 / 14.9 / 11.4 dB
-  (6.45 dB at fast on the cell before the fix, the same bench: the holds' added capacitance on
-  A and B), idle power 9.71 / 8.72 / 11.19 mW, thd_10mw 0.0242 % at tt, cascode margin 460 /
+  (6.45 dB at fast on the cell before the fix, the same bench; likely the holds' added
+  capacitance on A and B), idle power 9.71 / 8.72 / 11.19 mW, thd_10mw 0.0242 % at tt, cascode margin 460 /
   655 / 230 mV; pa_hold's trips 1.84 / 1.51 / 1.21 V (VSUP 1.4 V) and 2.22 / 1.92 / 1.65 V
   (VSUP 3.6 V), as before, and the hold's own current 42 / 65 / 90 nA on the low rail (22 / 36 /
   51 nA before: the ramp mirror) and 679 / 805 / 972 nA on the high rail.
