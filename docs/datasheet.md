@@ -11,7 +11,9 @@ Every figure here names the run that made it. Runs named:
 - **Processor run**: `signoff run signoff/processor.toml` of the same `make test`.
 - **Curve runs**: `make datasheet` (docs/datasheet.mk), that is `signoff sim
   signoff/curves.toml BENCH --corner tt` of each curve bench, read by `docs/curves.py`;
-  the curve runs of 2026-12-22 on this commit's circuits (run folders
+  the curve runs of 2026-12-23 on commit e9bbfb4, the revised amplifier with the first cut of
+  the start-up hold (the hold's logic changed after it at start-up only; `idle` and `thd10` at
+  tt on the final hold gave the same figures to four digits) (run folders
   `build/signoff/curves.*`; `docs/curves.py` prints the folder of every figure and writes
   them with their folders to `build/datasheet/curves_figures.csv`). The model's curve: the
   bench `model` of `signoff/rebrail.toml` at tt (`build/signoff/curves.model`), then
@@ -147,9 +149,8 @@ crest factor, 200,000 samples, seed 1; closed forms derived in docs/model.md): c
 
 ## Curves
 
-The curves of this section and their statements come from the curve runs of the design before
-the power amplifier's DC revision (`make datasheet` was not rerun for it); the revision's own
-figures are the row table above and the statements named below as revision runs.
+The curves of this section and their statements come from the curve runs (2026-12-23), after
+the power amplifier's DC revision and the start-up hold.
 
 
 ![THD against output power](thd_power.png)
@@ -157,17 +158,15 @@ figures are the row table above and the statements named below as revision runs.
 THD of V(OUTP)-V(OUTN) (harmonics 2 to 10) at 1 kHz against output power into 8 ohm, tt,
 processor extracted (curve runs: `thd_pwr`, eleven levels; the threshold from `thresh`).
 Below the threshold (63 mW at the nominal 251 mV) the channel is linear on the low rail:
-0.029 % at 1 mW falling to 0.012 % at 55 mW. Above it the channel expands and the rail
-switches to VDD (REQ_HI rises with the first expansion at attack 0): 0.0076 % at 70 mW,
-0.0082 % at 80 mW, 0.0034 % at 300 mW.
+0.034 % at 1 mW falling to 0.016 % at 55 mW. Above it the channel expands and the rail
+switches to VDD (REQ_HI rises with the first expansion at attack 0): 0.012 % at 70 mW,
+0.020 % at 80 mW, 0.0063 % at 300 mW.
 
 ![THD against frequency](thd_frequency.png)
 
 THD at 10 mW against frequency, linear mode held by the select lines, low rail, tt (curve
-runs before the revision: `thd_freq`; after it, `signoff sim signoff/curves.toml thd_freq
---corner tt --at f=1000,3000,10000`: 0.024 % at 1 kHz, 0.073 % at 3 kHz, 0.25 % at 10 kHz):
-0.0014 % at 20 Hz, 0.0065 % at 300 Hz, 0.021 % at 1 kHz, 0.063 % at
-3 kHz, 0.21 % at 10 kHz and 0.42 % at 20 kHz. It rises about 20 dB a decade above 100 Hz,
+runs: `thd_freq`): 0.0018 % at 20 Hz, 0.0075 % at 300 Hz, 0.024 % at 1 kHz, 0.073 % at
+3 kHz, 0.25 % at 10 kHz and 0.50 % at 20 kHz. It rises about 20 dB a decade above 100 Hz,
 as the amplifiers' loop gain falls (design review R9: 50.0 dB at 3 kHz and 39.5 dB at
 10 kHz at tt, sign-off run, bench `pm`); the harmonics counted reach 200 kHz at the 20 kHz
 point. No row of the specification limits THD away from 1 kHz.
@@ -177,18 +176,18 @@ point. No row of the specification limits THD away from 1 kHz.
 Efficiency (output power over the power drawn from VDD, VSUP and DVDD) at 1 kHz, tt: the
 transistor channel (curve runs: `thd_pwr`), the Verilog-A model at the same levels
 (`docs/model_curve.py`), and a class-AB on 3.3 V with the channel's own quiescent current
-(closed form; 19.9 mW of quiescent power at 3.3 V from the idle run). Transistors: 4.8 % at
-1 mW, 19.6 % at 10 mW, 49.7 % at 55 mW on the low rail; at the rail switch it falls to 23.4 %
+(closed form; 19.1 mW of quiescent power at 3.3 V from the idle run). Transistors: 4.4 % at
+1 mW, 18.8 % at 10 mW, 48.6 % at 55 mW on the low rail; at the rail switch it falls to 23.4 %
 at 70 mW, then rises to 25.1 % at 80 mW, 34.8 % at 150 mW and 49.7 % at 300 mW. The model
-lies 0.06 to 1.24 points below the transistors at every level (largest at 40 and 55 mW on
-the low rail, 0.66 point at 80 mW), since it keeps the idle supply current under drive
+lies within 0.34 point below (low rail, largest at 5 mW) to 0.98 point above (300 mW) the
+transistors, 0.18 point above at 80 mW; it keeps the idle supply current under drive
 (docs/model.md, section 5).
 
 ![Output waveforms across a mode change](mode_change.png)
 
 OUTP, OUTN, their difference and VSUP across the entry to and the exit from expansion of the
 80 mW tone, tt (curve run `thd_pwr` at 80 mW, the transient's own time points). The
-common-mode departures at each change (row mode_departure, 212 mV at tt in the sign-off run)
+common-mode departures at each change (201 mV in this run; row mode_departure, pending)
 cancel in OUTP-OUTN.
 
 ![The drawn processor](layout.png)
@@ -222,7 +221,7 @@ linear halves reach 0.196 V (table above). Under mismatch the threshold spreads 
 (`signoff sim signoff/rebrail.toml thd80 --corner tt --samples 5`) was 0.180 V.
 
 **Output offset and pop.** On the nominal netlist the offset across the speaker at idle is
--0.0005 mV (curve run `idle`, before the revision). Under mismatch (revision run, bench
+-0.0005 mV (curve run `idle`). Under mismatch (revision run, bench
 `click`, 30 samples at tt) its magnitude is 0.43 to 16.2 mV; the largest differential step
 through power-up and power-down is 45 to 622 mV (the channel has no mute). Both are above the
 project's design targets (10 mV and 20 mV) and on the pending list.
@@ -234,10 +233,10 @@ mismatch samples:
 
 | supply | frequency | OUTP-OUTN, worst of 30 samples (median) | each output's common mode |
 |---|---|---|---|
-| VDD | 217 Hz | 58.3 dB (68.6 dB) | 44.1 dB |
-| VDD | 1 kHz | 58.3 dB (68.7 dB) | 31.0 dB |
-| VSUP | 217 Hz | 103.9 dB (112.1 dB) | 118.7 dB |
-| VSUP | 1 kHz | 93.9 dB (102.3 dB) | 105.8 dB |
+| VDD | 217 Hz | 59.2 dB (72.2 dB) | 44.0 dB |
+| VDD | 1 kHz | 59.3 dB (71.9 dB) | 31.0 dB |
+| VSUP | 217 Hz | 105.2 dB (121.0 dB) | 116.0 dB |
+| VSUP | 1 kHz | 96.7 dB (111.8 dB) | 104.1 dB |
 
 VDD ripple reaches the outputs mainly as common mode, through the preamp's output common
 mode, which the amplifiers pass on (2.1 mV/V at 217 Hz, 9.5 mV/V at 1 kHz at the preamp's
