@@ -484,6 +484,14 @@ ideal sinks).
   fast (bench pm); one unit of the preamp's pair on side B, lvs fails on the pair's widths
   (3150 against 3200 um on side A, 3250 on side B).
 
+- The nulling resistor's fault, caught on the patched copy before the start-up hold was joined,
+  was not caught in the first clean-clone run after it (2026-12-23): with RZ left out NZ1 has no
+  DC path, and pm's state 4 at every corner ended "no loop crossover found", so phase_margin got
+  no figure and the faults check counted no catch. Kept as a listed miss (signoff/pending).
+  Added beside it: the outer Miller capacitor wired to V1 instead of NZ1 (the same lost zero,
+  every node with a DC path): phase_margin 35.2 deg at fast, 2 of 15 states under 45 (pm on a
+  patched copy of the final cell).
+
 ### The flow's derate (D3)
 - flow/report.tcl timed the routed controller with no derate. Fix: the slacks are figured
   without it first and then with late paths x 1.05 and early paths x 0.95 on cell and net
