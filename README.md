@@ -33,16 +33,13 @@ other clamps at 0.2 V, and REQ_HI asks for the high rail. The differential outpu
 
 ## Results
 
-Figures from the revision run (`.ci/run` on a clean clone of commit 2e9709a, 2026-12-22, 8
-cores, empty HOME, 2627 s and 325 CPU-minutes, over CI's budget: see `signoff/pending`,
-ci_budget): `make test`, that is `signoff run signoff/processor.toml` beside `signoff run
-signoff/rebrail.toml`, every channel bench on the drawn and extracted processor;
-`build/signoff/rebrail/spec/values.csv` of that run. The commit carries the power amplifier's
-DC revision (the review of the built specification: the VDD-absent hold, the quiescent-current
-loop and the wide-swing cascode bias; `docs/review.md`, "Review of the built specification");
-the commits after it change documents, comments (pa_ota, the configuration), the pending list's
-reasons and two printed figures of the bench pa_sat (the quiescent loop's cascodes; its row's figure is unchanged in `signoff sim`
-of pa_sat at each corner after it). The datasheet, `docs/datasheet.md`, gives every row
+Figures from the final run (`.ci/run` on a clean clone of commit 6e1eab8, 2026-12-23, 8 cores,
+empty HOME, nothing else running, 1372 s and 137 CPU-minutes, within CI's 1800 s and 180
+CPU-minutes): `make test`, that is the measurement tests, `signoff run signoff/processor.toml`
+beside `signoff run signoff/rebrail.toml`, every channel bench on the drawn and extracted
+processor, and the planted faults; `build/signoff/rebrail/spec/values.csv` of that run. The
+commit carries the power amplifier's DC revision and the start-up hold of the design review of
+the DC revision (`docs/review.md`, "Review of the DC revision"). The datasheet, `docs/datasheet.md`, gives every row
 with its margin, the curves and the measured statements. tt: typical, 27 C, VDD 3.3 V; slow:
 ss, -40 C, VDD 3.0 V, high R and C; fast: ff, 85 C, VDD 3.6 V, low R and C. Every row below ran
 with the processor extracted (capacitance only) beside the schematic bias and power
@@ -54,8 +51,8 @@ ends `SIGNOFF PASS`.
 | row (specification) | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | thd_10mw: THD, 1 kHz, 10 mW, low rail | <= 0.05 % | 0.024 % | 0.033 % | 0.022 % | met |
-| thd_80mw: THD, 1 kHz, 80 mW, expanded, high rail | <= 1 % | 0.0126 % | 0.0124 % | 0.0109 % | met |
-| phase_margin: each amplifier, five states (worst) | >= 45 deg | 58.9 deg | 73.5 deg | 48.2 deg | met |
+| thd_80mw: THD, 1 kHz, 80 mW, expanded, high rail | <= 1 % | 0.0149 % | 0.0123 % | 0.0107 % | met |
+| phase_margin: each amplifier, five states (worst) | >= 45 deg | 58.9 deg | 73.4 deg | 48.2 deg | met |
 | threshold: rising, each polarity, 30 mismatch samples (range) | 225 to 275 mV | 243.6 to 259.4 mV | 242.4 to 259.4 mV | 244.0 to 258.8 mV | met |
 | snr: 20 Hz to 20 kHz, referred to 1 Vrms | >= 86 dB | 90.6 dB | 91.0 dB | 90.35 dB | met |
 | idle_power: low rail, VDD 3.3 V, transient | <= 12 mW | 9.71 mW | - | - | met (tt only) |
@@ -83,27 +80,28 @@ The project's own rows, from the same run:
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | controller_test: failed checks of the controller's Icarus test (95 checks) | 0 | 0 | - | - | met |
-| pm_bridge_cm: bridge common-mode loop, five states (worst) | >= 45 deg | 63.4 deg | 78.8 deg | 51.8 deg | met |
-| pm_bridge_dm: bridge differential loop, five states (worst) | >= 45 deg | 60.8 deg | 75.1 deg | 49.9 deg | met |
+| pm_bridge_cm: bridge common-mode loop, five states (worst) | >= 45 deg | 63.4 deg | 78.7 deg | 51.8 deg | met |
+| pm_bridge_dm: bridge differential loop, five states (worst) | >= 45 deg | 60.7 deg | 75.1 deg | 49.9 deg | met |
 | pm_gain_margin: each amplifier, five states (worst) | >= 6 dB | 9.8 dB | 12.7 dB | 8.4 dB | met |
-| pm_bridge_gm_cm: bridge common-mode loop gain margin (worst) | >= 6 dB | 8.8 dB | 11.5 dB | 6.5 dB | met |
+| pm_bridge_gm_cm: bridge common-mode loop gain margin (worst) | >= 6 dB | 8.8 dB | 11.5 dB | 6.4 dB | met |
 | pm_bridge_gm_dm: bridge differential loop gain margin (worst) | >= 6 dB | 13.2 dB | 14.9 dB | 11.4 dB | met |
 | gain_ratio_p / gain_ratio_n: expanded-to-linear gain (R1) | 2.000 +/- 0.1 % | 2.0002 | 2.0000 | 2.0005 | met |
-| powerup_out_diff: output difference through power-up (R6) | <= 50 mV | 1.29 mV | 1.65 mV | 0.17 mV | met |
-| idle_offset: output offset at idle, 30 mismatch samples (F3) | <= 10 mV | 0.43 to 16.2 mV | - | - | missed, pending |
-| idle_power_mismatch: idle power, 30 mismatch samples (F3) | <= 12 mW | 8.98 to 12.34 mW | - | - | missed, pending |
-| click: largest output difference, power-up and power-down, 30 samples (F3) | <= 20 mV | 45 to 622 mV | - | - | missed, pending |
-| mode_departure: outputs' departure at the 80 mW tone's mode changes (F4) | <= 20 mV | 201.5 mV | 175.6 mV | 218.2 mV | missed, pending |
+| powerup_out_diff: output difference through power-up (R6) | <= 50 mV | 0.0036 mV | 0.0033 mV | 0.0044 mV | met |
+| idle_offset: output offset at idle, 30 mismatch samples (F3) | <= 10 mV | 0.44 to 20.6 mV | - | - | missed, pending |
+| idle_power_mismatch: idle power, 30 mismatch samples (F3) | <= 12 mW | 9.32 to 12.69 mW | - | - | missed, pending |
+| click: largest output difference, power-up and power-down, 30 samples (F3) | <= 20 mV | 10.2 to 494.6 mV | - | - | missed, pending |
+| mode_departure: outputs' departure at the 80 mW tone's mode changes (F4) | <= 20 mV | 201.6 mV | 175.1 mV | 217.8 mV | missed, pending |
 | idle_power_corners: idle power at every corner (B2) | <= 12 mW | 9.71 mW | 8.72 mW | 11.19 mW | met |
-| vdd_absent_current: channel's VSUP current 5 s after VDD has gone, low rail held (B1) | <= 10 uA | 0.0095 uA | 0.0070 uA | 0.061 uA | met |
-| vsup_surge: channel's largest VSUP current through VDD's return, low rail held (D4; `signoff sim` on commit 80da481, not the revision run) | <= 20 mA | 7.34 mA | 4.94 mA | 8.32 mA | met |
+| vdd_absent_current: channel's VSUP current 5 s after VDD has gone, low rail held (B1) | <= 10 uA | 0.022 uA | 0.017 uA | 0.061 uA | met |
+| vsup_surge: channel's largest VSUP current through VDD's return, low rail held (D4) | <= 20 mA | 7.34 mA | 4.94 mA | 8.32 mA | met |
 | cascode_sat_margin: stage 1's cascodes, least Vds - Vdsat (B5) | >= 100 mV | 460 mV | 655 mV | 230 mV | met |
 | onset_recovery_20k (stretch, R5) | <= 35 us | 15.5 us | 16.1 us | 14.9 us | met |
 | onset_headroom_20k (stretch, R5) | >= 0.2 V | 0.148 V | 0.163 V | 0.188 V | missed, pending |
 | onset_recovery_1k (stretch, R5) | <= 35 us | 0 us | 0 us | 0 us | met |
-| flow_setup_slack / flow_hold_slack: routed controller, worst of ss -40 C and ff 100 C | >= 0 ns | 1.398 / 0.178 ns | - | - | met |
+| flow_setup_slack / flow_hold_slack: routed controller, worst of ss -40 C and ff 100 C, 5 % derate (without it: 1.398 / 0.178 ns) | >= 0 ns | 1.230 / 0.167 ns | - | - | met |
 | flow violations: setup, hold, slew and capacitance, check_setup, DRC (router and Magic), antenna | 0 each | 0 each | - | - | met |
 | gatesim_failures: the routed gate netlist through the controller's own test (95 checks) | 0 | 0 | - | - | met |
+| faults: planted faults caught by the sign-off (tests/faults) | every one | 4 of 5 (channel 3 of 4, processor 1 of 1) | - | - | the nulling resistor's fault a listed miss (pending) |
 
 ![Output waveforms](docs/waveforms.png)
 
@@ -126,9 +124,8 @@ revision left a 650 mA, 0.35 us surge from VSUP at every start-up with the rail 
 keeps both output devices off until stage 2 has its own bias current and then lets A and B go
 one after the other on slow ramps: the channel's largest VSUP current through VDD's return is
 7.34 / 4.94 / 8.32 mA at tt / slow / fast (own row vsup_surge, at most 20 mA) and through VDD's
-rise in powerup 7.33 / 4.93 / 8.33 mA, from `signoff sim` of vdd_absent and powerup at each
-corner on commit 80da481, not from the revision run; before, on commit 9a6582c, 648 mA at tt and
-653 / 296 / 741 mA (Rebrail design failures, "Supply surge at start-up (D4)").
+rise in powerup 7.33 / 4.93 / 8.33 mA (`signoff sim` of powerup at each corner on commit
+80da481); before, on commit 9a6582c, 648 mA at tt and 653 / 296 / 741 mA (Rebrail design failures, "Supply surge at start-up (D4)").
 
 ## Set-up and use
 

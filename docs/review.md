@@ -153,6 +153,31 @@ VDD for the two amplifiers.
 | B5: the PMOS cascode bias | VCP from a replica of the load in triode under a diode-connected replica cascode (XMLR 6.5/8, XMCR 20/2, 10 uA), replacing the 30-unit chain; the PMOS cascodes in their own wells (body at source), so the kit's impact-ionisation current at ss -40 C returns through the load; own row cascode_sat_margin, bench pa_sat (every stage-1 device's margin printed) | revision run: pa_sat at every corner | cascodes' least margin 460 / 655 / 230 mV at tt / slow / fast (limit 100 mV; PMOS cascode A was -194 / 254 / -577 mV before); VCP 1.33 / 1.14 / 1.48 V; the loads' Vsd equal within 9 mV (0.742 / 0.747 V at tt; 1.37 / 1.44 V before); least margin of any stage-1 device 197 / 161 / 219 mV (the folding sinks at slow); stage-1 gain at slow 92 dB; gain ratio 2.0002 / 2.0000 / 2.0005; the quiescent loop's two cascodes: over the sense copy of MP 1703 / 1398 / 1997 mV, of MN 1549 / 1271 / 1821 mV at tt / slow / fast (pa_sat after the revision run, `signoff sim signoff/rebrail.toml pa_sat` at each corner: printed, not in the row) | met |
 | B3: output offset (figure only; the calibration is a later issue) | nothing changed for it; recorded after the revision | revision run: click, 30 samples at tt | idle_offset 0.43 to 16.2 mV across the speaker (was 0.49 to 22.1 mV; the draws differ with the device list, so the samples are not paired); idle_power_mismatch 8.98 to 12.34 mW, one sample over 12 mW (was 8.51 to 12.57); click 45 to 622 mV (was 38 to 559) | missed (pending), not worse than before |
 
+## Review of the DC revision
+
+The design review of the DC revision (D1 to D6). Runs:
+- **Final run**: `.ci/run` on a clean clone of commit 6e1eab8 (2026-12-23, 8 cores, empty HOME,
+  nothing else running; 1372 s, 137 CPU-minutes): `make test`, that is the measurement tests, the controller's test, the
+  mult check and both sign-off runs with their faults checks; figures from its
+  `build/signoff/rebrail/spec/values.csv` and logs.
+- **Patched copy**: a copy of the project with one fault's patch applied by hand, `signoff sim`
+  of the fault's bench at the corners named (before the fault was listed).
+- **Fault check run**: `signoff run` of a copy of commit bcf6473 cut to the rows phase_margin,
+  efficiency_steps and controller_test and their benches (no ../shared beside it, so no lock), and
+  `signoff run signoff/processor.toml` of a copy of that commit: the faults check of each.
+- **Block runs**: `signoff sim signoff/blocks.toml BENCH --corner tt,slow,fast` on the commit named.
+
+| finding | what was done | bench or run | result | status |
+|---|---|---|---|---|
+| D1: the planted faults are not built | five patches under tests/faults/, each beginning with the words that it is a deliberate test bug, each a slip of this design: pa_ota's nulling resistor RZ left out (row phase_margin); the outer Miller capacitor wired to V1 past RZ (row phase_margin, added when the first was not caught); the quiescent loop's reference diode XMPQ drawn W=1 for W=10 (the model's row efficiency_steps); the controller's attack and decay decoded from each other's pins (row controller_test); one unit of the preamp's common-centroid pair wired to side B in layout/processor.py (the processor's lvs). The bench ctl now prints its count and exits 0 when the test finishes (`make ctl-count`), so a controller fault fails the row on its count instead of stopping the bench | patched copies; fault check runs; clean-clone runs | patched: phase_margin 21.0 / 34.0 / 12.7 deg at tt / slow / fast; efficiency_steps 31.60 % (model_agreement 1.59 points); 10 of 95 checks failed; lvs fails on the pair (3150 / 3250 um against 3200). Fault check runs: 3 of 3 and 1 of 1 caught (208 s and 28 s). A first clean-clone run (commit afd6c39, 1118 s): the nulling resistor's fault not caught (with NZ1 floating, pm's state 4 ended "no loop crossover found" at every corner: no figure); the outer Miller capacitor past RZ then read 35.2 deg at fast on a patched copy. Final run: channel 3 of 4 caught, processor 1 of 1 | met for four; pa_nulling_resistor_missing a listed miss (signoff/pending) |
+| D1, what each adds to CI | each fault reruns its row at every corner of the row in a copy | fault check runs | pm 3 runs of about 20 s for each of the two pm faults; model 1 run of about 3 CPU-minutes (its block runs and the transistor 80 mW tone); ctl and the layout's GDS and lvs under a minute together | |
+| D1, a fault tried and not listed | IREF's mirror XMQR drawn at 42 um for 4.2 um: the loop's range caps the quiescent current near 1.9 times its target | patched copy, model at tt | efficiency_steps 34.66 %, model_agreement 1.979 points: no row fails; the stage-2 tail reference at W=4 or W=10 stopped the model bench (rail condition broken): no figure | not listed (docs/failures.md) |
+| D2: the measurement scripts have no tests | tests/measure (pytest, `make test-measure`, a prerequisite of `make test`): every script that turns a simulation into a figure under benches/, benches/blocks/, benches/curves/, the measurement functions of the model, closed-form and noise commands and the report parsing of flow_cmd.py and gatesim_cmd.py, on synthetic inputs with known answers, worst-of picks in both orders, signs, and missing, empty or garbled inputs that must stop with no figure | `make test-measure`; final run | 272 tests pass (about 35 s of CPU); the scripts' faults they found are fixed (docs/failures.md: a time grid that did not divide the period passed thd.py and read 0.018 % on a pure tone; onset.py printed recovery 0 on a record with no tone; noise.py integrated a band cut short; several scripts printed figures before a stop, or 0 or 200 dB for missing terms) | met |
+| D3: the flow's slack has no derate | flow/report.tcl: set_timing_derate late 1.05 and early 0.95 on cell and net delays before the judged slacks, the slacks without it printed beside; the logic's rows controller_test, gatesim_failures, flow_setup_slack and flow_hold_slack now in the lock (the project's own rows of the same names removed) | `make flow-report`, 2026-12-23; final run | setup 1.230 ns at slow (1.398 without the derate), hold 0.167 ns at fast (0.178); final run: flow_setup_slack 1.230 ns, flow_hold_slack 0.167 ns, controller_test 0 of 95, gatesim_failures 0 | met |
+| D4: a supply surge at every start-up | pa_ota's VDD-absent hold falls only when VDD is up and stage 2 has its own bias current (MDG, a copy of the tail reference, in the detector's pull-down), then lets A and then B go on ramps fed by copies of the tail reference; wider holds (MHA 20 x 20/0.5, MHB 5 x 20/0.5). New own row vsup_surge (largest I(VSUP) through VDD's return in vdd_absent, at most 20 mA); powerup prints the same through VDD's rise | vdd_absent and powerup at every corner on commit 6cd7f6c; final run | 648 mA at tt before (powerup 653 / 296 / 741 mA at tt / slow / fast); after: vsup_surge 7.35 / 4.94 / 8.32 mA, powerup 7.33 / 4.94 / 8.33 mA; vdd_absent_current 0.0040 to 0.061 uA; pm worst 48.2 deg, pm_bridge gain margin 6.43 dB at fast, idle 8.72 to 11.19 mW, thd10 0.0242 % at tt, as before; final run: vsup_surge 7.34 / 4.94 / 8.32 mA, vdd_absent_current 0.022 / 0.017 / 0.061 uA, powerup_out_diff under 0.005 mV | met |
+| D5: the quiescent loop's stability is not shown | block bench pa_iq_step: 0.3 uA into QE up and down, 0.3 uA into QS (the reference loop), both rails, and VSUP's edges at idle | block runs at tt, slow and fast on commit f3b2734 | no overshoot of the quiescent current at any corner or rail; 10-90 time 1.6 to 23.4 us, settling (2 %) 2.9 to 46.9 us (the slowest: the step down at slow on the low rail); the reference loop overshoots 17 to 22 % and settles within 37 to 53 ns; VSUP up: peak 2441 / 2731 / 2715 uA, settled within 0.08 us of the edge's end; down: dip 2061 / 2040 / 2115 uA, settled within 7.4 us. Found: the loop works near the ends of its range (IC 91 % of its tail at slow on the low rail, 13 % at fast on the high rail) with a DC gain of about 3.5 | met as asked; the range is a finding, open (signoff/pending, iq_loop_range) |
+| D6: a pending row and a comment are not true | ci_budget measured again by the final run with nothing else running; no comment or row names an issue; the datasheet's curves rerun (`make datasheet`, 2026-12-23, on commit e9bbfb4, the revised amplifier with the first cut of the start-up hold; idle and thd10 at tt on the final hold gave the same figures to four digits) | final run; curve runs | final run: 1372 s and 137 CPU-minutes (the first clean-clone run 1118 s and 113); the row ci_budget is removed (budget 1800 s and 180 CPU-minutes); the datasheet's curves and statements from the curve runs and the final run | met |
+
 ## Decisions on the open rows
 
 With the whole specification built (the model, the controller's flow and the datasheet; every
