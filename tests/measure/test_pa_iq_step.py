@@ -6,18 +6,11 @@ import math
 import numpy as np
 import pytest
 
-from conftest import fails, ok, run
+from conftest import fails, load_module, ok, run
 
 SCRIPT = "benches/blocks/pa_iq_step.py"
-NAMES = ["time",
-         "@m.xa.x2.xmn.msky130_fd_pr__nfet_g5v0d10v5[id]",
-         "@m.xa.x2.xmpq.msky130_fd_pr__pfet_g5v0d10v5[id]",
-         "@m.xa.x2.xmsn.msky130_fd_pr__nfet_g5v0d10v5[id]",
-         "@m.xa.x2.xmsp2.msky130_fd_pr__nfet_g5v0d10v5[id]",
-         "@m.xa.x2.xmncd.msky130_fd_pr__nfet_g5v0d10v5[id]",
-         "@m.xa.x2.xmct.msky130_fd_pr__pfet_g5v0d10v5[id]",
-         "v(xa.x2.qe)",
-         "v(vsup)"]
+# the columns the deck writes, as the script reads them
+NAMES = load_module(SCRIPT, "pa_iq_step").COLS
 TAU_UP, TAU_DN = 3e-6, 5e-6          # the quiescent current's steps (first order)
 TAU_REF, ZETA = 20e-9, 0.5           # the reference's steps (second order, underdamped)
 IQ_LO, IQ_HI, DIQ = 2.1e-3, 2.4e-3, 100e-6
