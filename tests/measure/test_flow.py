@@ -26,7 +26,9 @@ def work(tmp_path, case, edit=None):
     where = {"report.log": w, "magic_drc.log": w, "6_final.v": w / RESULTS,
              "5_2_route.json": w / LOGS}
     for name, folder in where.items():
-        with open(os.path.join(src, name)) as fh:
+        # one gate netlist serves every case (the clean case's)
+        base = os.path.join(CASES, "flow", "clean") if name == "6_final.v" else src
+        with open(os.path.join(base, name)) as fh:
             text = fh.read()
         if edit and name in edit:
             text = edit[name](text)
