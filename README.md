@@ -39,7 +39,7 @@ CPU-minutes): `make test`, that is the measurement tests, `signoff run signoff/p
 beside `signoff run signoff/rebrail.toml`, every channel bench on the drawn and extracted
 processor, and the planted faults; `build/signoff/rebrail/spec/values.csv` of that run. The
 commit carries the power amplifier's DC revision and the start-up hold of the design review of
-the DC revision (`docs/review.md`, "Review of the DC revision"). The commits after it change documents and one measurement test's column list (`make test-measure`: 272 passed). The datasheet, `docs/datasheet.md`, gives every row
+the DC revision (`docs/review.md`, "Review of the DC revision"). The commits after it change documents and two measurement tests' own inputs (`make test-measure` on the last commit: 272 passed). The datasheet, `docs/datasheet.md`, gives every row
 with its margin, the curves and the measured statements. tt: typical, 27 C, VDD 3.3 V; slow:
 ss, -40 C, VDD 3.0 V, high R and C; fast: ff, 85 C, VDD 3.6 V, low R and C. Every row below ran
 with the processor extracted (capacitance only) beside the schematic bias and power
