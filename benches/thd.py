@@ -8,7 +8,9 @@ run folder ($SIGNOFF_DIR, else the working directory) and prints figures as
   thd_pct       THD of V(OUTP)-V(OUTN), harmonics 2 to 10, over the last whole cycles
   vpk_v         peak differential output (fundamental)
   pout_mw       output power into the 8 ohm load (fundamental and harmonics)
-  headroom_v    least distance of OUTP or OUTN from GND or VSUP in the window
+  headroom_v    least distance of OUTP or OUTN from GND or VSUP in the window, on the
+                linearized grid (a spike shorter than its step is not seen; the mode
+                changes' spikes are read from the raw points by mode_departure_mv)
   out_dc_*_v    output levels of each mode, from a fit of each output against u
   gain_ratio_*  expanded-to-linear gain of each amplifier (design 2.000, R1)
   mode_departure_mv  (--modes) largest departure of either output from its steady

@@ -39,7 +39,7 @@ CPU-minutes): `make test`, that is the measurement tests, `signoff run signoff/p
 beside `signoff run signoff/rebrail.toml`, every channel bench on the drawn and extracted
 processor, and the planted faults; `build/signoff/rebrail/spec/values.csv` of that run. The
 commit carries the power amplifier's DC revision and the start-up hold of the design review of
-the DC revision (`docs/review.md`, "Review of the DC revision"). The commits after it change documents and two measurement tests' own inputs (`make test-measure` on the last commit: 272 passed). The datasheet, `docs/datasheet.md`, gives every row
+the DC revision (`docs/review.md`, "Review of the DC revision"). The commits after it change documents, comments and two measurement tests' own inputs (`make test-measure` on the last commit: 272 passed). The datasheet, `docs/datasheet.md`, gives every row
 with its margin, the curves and the measured statements. tt: typical, 27 C, VDD 3.3 V; slow:
 ss, -40 C, VDD 3.0 V, high R and C; fast: ff, 85 C, VDD 3.6 V, low R and C. Every row below ran
 with the processor extracted (capacitance only) beside the schematic bias and power
@@ -108,7 +108,7 @@ The project's own rows, from the same run:
 Output waveforms at 10 mW (low rail) and 80 mW (expanded at the peaks, high rail), tt,
 from the tone files of the first cut's CI run's thd10 and thd80, schematic netlists
 (plotted by `benches/plot_demo.py`; `make demo` redraws it from this commit). The short
-common-mode dips at each mode change (row mode_departure, F4) cancel in V(OUTP)-V(OUTN).
+common-mode dips at each mode change (row mode_departure, F4) largely cancel in V(OUTP)-V(OUTN).
 
 Output levels (bench `modes`, each mode held, the sign-off run of the first cut's review):
 linear 0.699 / 0.700 / 0.698 V, expanded 0.198 / 0.199 / 0.196 V and clamped 0.198 / 0.199 /

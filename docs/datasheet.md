@@ -53,13 +53,13 @@ Block diagram: README.md, "Block diagram".
 |---|---|---|---|
 | INP, INN | in | AC-coupled through 0.5 uF (external); the pins sit at VCM x 62.5 / 82.5 (1.25 V) | balanced audio input; u = (V(INP) - V(INN)) / 2; 20 kohm input resistors on chip |
 | VCM | in | 1.65 V +/- 1 %, quiet, from the host's bandgap, held over the VDD range | common-mode reference; sets the threshold and the 0.7 V and 0.2 V levels by ratios |
-| OUTP, OUTN | out | 0.2 V to VSUP - 0.2 V below clipping | bridge nodes, 8 ohm between them |
+| OUTP, OUTN | out | 0.2 V to VSUP - 0.2 V below clipping between mode changes (section "Measured statements", "Headroom") | bridge nodes, 8 ohm between them |
 | VDD | supply | 3.0 to 3.6 V | processor, bias, amplifiers' first two stages |
 | VSUP | supply | 1.4 V (low rail) or VDD (high rail), from the host's rail source | amplifiers' output stages |
 | DVDD | supply | 1.8 V +/- 10 % | controller, comparator outputs, level shifters |
 | GND | ground | 0 V | one net |
 | CLK | in | DVDD level, 1 MHz +/- 10 % | controller's counters (attack, decay) |
-| RST_N | in | DVDD level | low: linear mode, REQ_HI low |
+| RST_N | in | DVDD level | low: linear mode, REQ_HI low. Hold low while DVDD rises and until CLK runs (a power-on reset); tied high, the registers start unknown and REQ_HI can stay high until an expansion and a decay time have passed |
 | ATTACK[1:0] | in | DVDD level, static | delay from the first expansion to the rail request: 0, 50 us, 200 us, 1 ms |
 | DECAY[1:0] | in | DVDD level, static | rail request hold after the last expansion: 5, 10, 20, 40 ms |
 | REQ_HI | out | DVDD level | request for the high rail (VSUP = VDD), to the host's rail source |
@@ -193,7 +193,7 @@ transistors, 0.18 point above at 80 mW; it keeps the idle supply current under d
 OUTP, OUTN, their difference and VSUP across the entry to and the exit from expansion of the
 80 mW tone, tt (curve run `thd_pwr` at 80 mW, the transient's own time points). The
 common-mode departures at each change (201 mV in this run; row mode_departure, pending)
-cancel in OUTP-OUTN.
+largely cancel in OUTP-OUTN.
 
 ![The drawn processor](layout.png)
 
@@ -219,8 +219,12 @@ spread (the row's 30 samples spread 242 to 259 mV about 251 mV at a fixed VCM), 
 halves' least distance to a rail just below the rising threshold (level +/- 2 x threshold).
 
 **Headroom.** Below clipping, the least distance of an output to a rail measured in the
-tone runs: 0.495 V at 10 mW, 0.219 V at 55 mW (linear, low rail), 0.198 V expanded (the
-clamp level) at 80 and 300 mW (curve runs `thd_pwr`, tt). At the nominal threshold the
+tone runs on their 0.5 us grid: 0.495 V at 10 mW, 0.219 V at 55 mW (linear, low rail),
+0.198 V expanded (the clamp level) at 80 and 300 mW (curve runs `thd_pwr`, tt); the
+expanded figure holds only between mode changes. At each entry to and exit from expansion
+the outputs leave their levels for about 200 ns (row mode_departure, 175.1 to 217.8 mV,
+final run) and come closer than 0.2 V to GND, which the specification rules out below
+clipping: this requirement is unmet. At the nominal threshold the
 linear halves reach 0.196 V (table above). Under mismatch the threshold spreads to 242 to
 259 mV (row threshold) and the levels by a few mV: the least headroom in the R3 run
 (`signoff sim signoff/rebrail.toml thd80 --corner tt --samples 5`) was 0.180 V.
@@ -314,9 +318,11 @@ The published design is "A speaker driver for a single phase supply class G & I"
 ## Open items
 
 What is not met is listed in `signoff/pending` with its figures and attempts (printed by
-CI): the project's own design targets idle_offset (0.44 to 20.6 mV against 10 mV, 30
-samples), idle_power_mismatch (9.32 to 12.69 mW, two samples of 30 over 12 mW), click (10.2 to
-494.6 mV against 20 mV), mode_departure (175.1 to 217.8 mV against 20 mV), the stretch row
-onset_headroom_20k (0.148 to 0.188 V against 0.2 V), one planted fault that the sign-off does
-not catch (pa_nulling_resistor_missing) and the quiescent loop's range (iq_loop_range). Every
-row of the specification is met (final run).
+CI). Every binding row of the specification is met (final run). The specification's
+headroom below clipping (no output within 0.2 V of a rail) is missed at the mode changes:
+row mode_departure, 175.1 to 217.8 mV against 20 mV (section "Measured statements",
+"Headroom"). Also open: the project's own design targets idle_offset (0.44 to 20.6 mV
+against 10 mV, 30 samples), idle_power_mismatch (9.32 to 12.69 mW, two samples of 30 over
+12 mW) and click (10.2 to 494.6 mV against 20 mV), the stretch row onset_headroom_20k (0.148
+to 0.188 V against 0.2 V), one planted fault that the sign-off does not catch
+(pa_nulling_resistor_missing) and the quiescent loop's range (iq_loop_range).

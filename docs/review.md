@@ -46,7 +46,7 @@ specification"):
   specification's constant-gm bias, taken when the first constant-gm cut spread -40 / +62 %)
   is gone: the bias is a constant-gm beta multiplier with start-up again (F1 below).
 
-## Design targets still missed (no limit of the specification)
+## Design targets still missed, and the specification's headroom at the mode changes
 
 Figures of the sign-off run unless another run is named.
 
@@ -73,7 +73,9 @@ Figures of the sign-off run unless another run is named.
   cut's figures.
 - Own rows of the review of the first cut, on the pending list with their figures:
   idle_offset, idle_power_mismatch, click (F3) and mode_departure (F4); see the table
-  "Review of the first cut".
+  "Review of the first cut". mode_departure stands for the specification's headroom below
+  clipping (no output within 0.2 V of a rail), which is missed at every mode change, and not
+  for a target of the project alone.
 - onset_headroom_20k (stretch): 0.141 V at tt once the high rail has arrived in a
   full-scale 20 kHz burst, against the 0.2 V design rule.
 
@@ -177,13 +179,15 @@ The design review of the DC revision (D1 to D6). Runs:
 | D4: a supply surge at every start-up | pa_ota's VDD-absent hold falls only when VDD is up and stage 2 has its own bias current (MDG, a copy of the tail reference, in the detector's pull-down), then lets A and then B go on ramps fed by copies of the tail reference; wider holds (MHA 20 x 20/0.5, MHB 5 x 20/0.5). New own row vsup_surge (largest I(VSUP) through VDD's return in vdd_absent, at most 20 mA); powerup prints the same through VDD's rise | vdd_absent and powerup at every corner on commit 6cd7f6c; final run | 648 mA at tt before (powerup 653 / 296 / 741 mA at tt / slow / fast); after: vsup_surge 7.35 / 4.94 / 8.32 mA, powerup 7.33 / 4.94 / 8.33 mA; vdd_absent_current 0.0040 to 0.061 uA; pm worst 48.2 deg, pm_bridge gain margin 6.43 dB at fast, idle 8.72 to 11.19 mW, thd10 0.0242 % at tt, as before; final run: vsup_surge 7.34 / 4.94 / 8.32 mA, vdd_absent_current 0.022 / 0.017 / 0.061 uA, powerup_out_diff under 0.005 mV | met |
 | D5: the quiescent loop's stability is not shown | block bench pa_iq_step: 0.3 uA into QE up and down, 0.3 uA into QS (the reference loop), both rails, and VSUP's edges at idle | block runs at tt, slow and fast on commit f3b2734 | no overshoot of the quiescent current at any corner or rail; 10-90 time 1.6 to 23.4 us, settling (2 %) 2.9 to 46.9 us (the slowest: the step down at slow on the low rail); the reference loop overshoots 17 to 22 % and settles within 37 to 53 ns; VSUP up: peak 2441 / 2731 / 2715 uA, settled within 0.08 us of the edge's end; down: dip 2061 / 2040 / 2115 uA, settled within 7.4 us. Found: the loop works near the ends of its range (IC 91 % of its tail at slow on the low rail, 13 % at fast on the high rail) with a DC gain of about 3.5 | met as asked; the range is a finding, open (signoff/pending, iq_loop_range) |
 | D6: a pending row and a comment are not true | ci_budget measured again by the final run with nothing else running; no comment or row names an issue; the datasheet's curves rerun (`make datasheet`, 2026-12-23, on commit e9bbfb4, the revised amplifier with the first cut of the start-up hold; idle and thd10 at tt on the final hold gave the same figures to four digits) | final run; curve runs | final run: 1372 s and 137 CPU-minutes (the first clean-clone run 1118 s and 113); the row ci_budget is removed (budget 1800 s and 180 CPU-minutes); the datasheet's curves and statements from the curve runs and the final run | met |
+| Headroom at the mode changes; RST_N at power-up | datasheet, pending list, review: the 0.2 V headroom missed at each mode change; RST_N's pin row asks for a power-on reset | final run: mode_departure | 175.1 to 217.8 mV | headroom missed (pending) |
 
 ## Decisions on the open rows
 
 With the whole specification built (the model, the controller's flow and the datasheet; every
-row of the specification met in the sign-off run of the datasheet), the rows still open are
-the project's own design targets and one stretch row. Each stays open, on the pending list,
-for the next revision of the circuit; none is eased:
+binding row of the specification met in the sign-off run of the datasheet), the rows still
+open are the project's own design targets, mode_departure (the specification's headroom at
+the mode changes) and one stretch row. Each stays open, on the pending list, for the next
+revision of the circuit; none is eased:
 
 - idle_offset and idle_power_mismatch: the offset comes mostly from the power amplifiers'
   own input offset times their noise gain; the next step is larger first-stage loads in
